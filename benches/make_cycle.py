@@ -1,0 +1,270 @@
+#!/usr/bin/env python3
+# ============================================================================
+# make_cycle.py : types out the macro benches and their schedules
+# ============================================================================
+"""Writes benches/cycle_checker.sp, benches/cycle_inverse.sp, benches/read.sp and
+the schedules that nvsram.cycle reads after each power-cycle run."""
+
+import json
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+BITS = 16
+WORDS = 16
+
+# schedule, ns
+START = 20.0
+CYCLE = 10.0          # 100 MHz, clk high for the second half
+ADDRESS_AFTER = 1.0   # inputs move 1 ns after clk falls
+STORE_WORD = 45.0     # RESET 12, gap 2, SET 25, margins
+RESET_NS = 12.0
+SET_NS = 25.0
+OFF_LEAD = 100.0      # pwr_en low before VDD falls
+VDD_EDGE = 10.0
+VDD_OFF = 200.0
+RESTORE_WAIT = 100.0  # VDD up with pwr_en low before the restore
+RESTORE_LEAD = 50.0   # nv_restore before pwr_en
+RESTORE_HOLD = 1200.0 # nv_restore falls this long after pwr_en
+EDGE = 0.1
+
+CHECKER = [0xAAAA if word % 2 == 0 else 0x5555 for word in range(WORDS)]
+INVERSE = [0xFFFF ^ value for value in CHECKER]
+
+
+class Wave:
+    """A logic input as a list of (ns, level) changes, written as a PWL source."""
+
+    def __init__(self, level=0):
+        self.changes = [(0.0, level)]
+
+    def set(self, time, level):
+        if level != self.changes[-1][1]:
+            if time <= self.changes[-1][0] + EDGE:
+                raise ValueError(f"edges too close at {time} ns")
+            self.changes.append((time, level))
+
+    def pwl(self, name, node):
+        points = ["0 {%g*vdd}" % self.changes[0][1]]
+        for time, level in self.changes[1:]:
+            before = 1 - level
+            points.append("%gn {%g*vdd} %gn {%g*vdd}" % (time, before, time + EDGE, level))
+        body, line = [], f"v{name} {node} 0 pwl("
+        for point in points:
+            if len(line) + len(point) > 100:
+                body.append(line)
+                line = "+ "
+            line += point + " "
+        body.append(line.rstrip() + ")")
+        return body
+
+
+class Program:
+    def __init__(self):
+        self.time = START
+        self.waves = {name: Wave() for name in
+                      ["clk", "we", "nv_store", "nv_set", "nv_reset", "nv_restore"]
+                      + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]}
+        self.waves["pwr_en"] = Wave(1)
+        self.reads, self.stores = [], []
+        self.supply = [(0.0, 1)]
+
+    def address(self, word):
+        for bit in range(4):
+            self.waves[f"a{bit}"].set(self.time + ADDRESS_AFTER, (word >> bit) & 1)
+
+    def access(self, word, write=None):
+        self.address(word)
+        self.waves["we"].set(self.time + ADDRESS_AFTER, int(write is not None))
+        if write is not None:
+            for bit in range(BITS):
+                self.waves[f"d{bit}"].set(self.time + ADDRESS_AFTER, (write >> bit) & 1)
+        self.waves["clk"].set(self.time + CYCLE / 2, 1)
+        self.waves["clk"].set(self.time + CYCLE, 0)
+        self.time += CYCLE
+
+    def write(self, word, value):
+        self.access(word, value)
+
+    def read(self, word, expect, restore=False):
+        self.access(word)
+        self.reads.append({"t_ns": self.time + 0.9, "word": word, "expect": expect, "restore": restore})
+
+    def store(self, word):
+        start = self.time
+        self.address(word)
+        self.waves["nv_store"].set(start + 1.5, 1)
+        self.waves["nv_reset"].set(start + 2, 1)
+        self.waves["nv_reset"].set(start + 2 + RESET_NS, 0)
+        self.waves["nv_set"].set(start + 4 + RESET_NS, 1)
+        self.waves["nv_set"].set(start + 4 + RESET_NS + SET_NS, 0)
+        self.waves["nv_store"].set(start + 4.5 + RESET_NS + SET_NS, 0)
+        self.stores.append({"word": word, "from_ns": start + 1.5, "to_ns": start + STORE_WORD})
+        self.time += STORE_WORD
+
+    def power_cycle(self):
+        self.waves["pwr_en"].set(self.time, 0)
+        fall = self.time + OFF_LEAD
+        rise = fall + VDD_EDGE + VDD_OFF
+        self.supply += [(fall, 1), (fall + VDD_EDGE, 0), (rise, 0), (rise + VDD_EDGE, 1)]
+        restore = rise + VDD_EDGE + RESTORE_WAIT
+        self.waves["nv_restore"].set(restore, 1)
+        self.pwr_en_rise = restore + RESTORE_LEAD
+        self.waves["pwr_en"].set(self.pwr_en_rise, 1)
+        self.restore_end = self.pwr_en_rise + RESTORE_HOLD
+        self.waves["nv_restore"].set(self.restore_end, 0)
+        self.vdd_off = (fall, rise)
+        self.time = self.restore_end + 20
+
+
+def cycle_program(pattern, other):
+    program = Program()
+    for word in range(WORDS):
+        program.write(word, pattern[word])
+    for word in range(WORDS):
+        program.read(word, pattern[word])
+    program.store_start = program.time
+    for word in range(WORDS):
+        program.store(word)
+    program.store_end = program.time
+    for word in range(WORDS):
+        program.write(word, other[word])
+    program.power_cycle()
+    for word in range(WORDS):
+        program.read(word, pattern[word], restore=True)
+    program.time += 10
+    return program
+
+
+def devices(pattern):
+    found = []
+    for row in range(WORDS):
+        for column in range(BITS):
+            one = (pattern[row] >> column) & 1
+            found.append({"name": f"r{row:02d}c{column:02d}l", "state": "hrs" if one else "lrs"})
+            found.append({"name": f"r{row:02d}c{column:02d}r", "state": "lrs" if one else "hrs"})
+    return found
+
+
+def supply_lines(program):
+    points = " ".join("%gn {%g*vdd}" % (time, level) for time, level in program.supply)
+    return [f"vsupply supply 0 pwl({points})", "rsupply supply vdd 0.5",
+            "* the input drivers and output loads have a supply of their own, cut with VDD,",
+            "* so that the macro's supply current is its own",
+            f"vdriver driver 0 pwl({points})"]
+
+
+def stimulus(program):
+    lines = ["* inputs, each through a kit buffer"]
+    for name, wave in program.waves.items():
+        lines += wave.pwl(f"_{name}", f"{name}_in")
+    lines.append("")
+    for name in program.waves:
+        lines.append(f"xb_{name} {name} {name}_in driver 0 sg13g2_buf_2")
+    lines += ["", "* output loads"]
+    lines += [f"xl_q{bit} load{bit} q{bit} driver 0 sg13g2_buf_2" for bit in range(BITS)]
+    return lines
+
+
+def macro(r0):
+    """The macro, with every latch started at 0: an operating point alone leaves all 256 latches
+    metastable, drawing crowbar current until the first edge upsets them together."""
+    ports = (["vdd", "0", "clk", "we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
+             + [f"q{bit}" for bit in range(BITS)] + ["nv_store", "nv_set", "nv_reset", "nv_restore", "pwr_en"])
+    lines = ["* macro", "xdut " + " ".join(ports) + f" nvsram r0={r0:g}", "", "* latches start at 0"]
+    nodes = [f"v(xdut.xarray.xt{row // 4}_{column // 4}.xc{row % 4}_{column % 4}.q)=0"
+             for row in range(WORDS) for column in range(BITS)]
+    lines += [".ic " + " ".join(nodes[index:index + 4]) for index in range(0, len(nodes), 4)]
+    return lines
+
+
+def header(title, text):
+    return [f"* {title}", "* " + "=" * 76, *[f"* {line}" for line in text],
+            "* Generated by benches/make_cycle.py; edit the script, not this file.", "",
+            ".include ../devices/rnvm.spice", ".include ../cells/nvsram.spice",
+            ".include ../cells/rnv8t_array.spice", ".param vdd=1.2", "",
+            "* The whole macro is 13,000 equations of PSP devices: KLU and a looser reltol",
+            "* take a read from 225 s to 100 s for a 3% change in access time.",
+            ".option reltol=1e-3 klu", ""]
+
+
+def state(row, column, side):
+    return f"v(xdut.xarray.xm{row}_{column}{side}.s)"
+
+
+def cycle_deck(name, pattern, other, r0):
+    program = cycle_program(pattern, other)
+    words = "checkerboard" if pattern == CHECKER else "inverse checkerboard"
+    lines = header(f"{name}.sp : whole power cycle of the macro, {words}",
+                   [f"Every memristor starts at {r0 / 1e3:g} kOhm. Write and read the pattern, store all",
+                    "16 words, write the opposite pattern, cut VDD for 200 ns, bring it back with",
+                    "pwr_en low, restore by the header ramp and read every word again."])
+    lines += supply_lines(program) + [""] + stimulus(program) + [""] + macro(r0) + [""]
+    stored, restored = program.store_end - 0.5, program.restore_end + 15
+    lines.append("* memristor states after store and after restore")
+    for row in range(WORDS):
+        for column in range(BITS):
+            for side in "lr":
+                lines.append(f".meas tran store_r{row:02d}c{column:02d}{side} find {state(row, column, side)} at={stored:g}n")
+                lines.append(f".meas tran restore_r{row:02d}c{column:02d}{side} find {state(row, column, side)} at={restored:g}n")
+    kept = ([f"v(q{bit})" for bit in range(BITS)] + ["v(vdd)", "v(vdda)", "i(vsupply)", "v(pwr_en)"]
+            + [state(row, column, side) for row in range(WORDS) for column in range(BITS) for side in "lr"])
+    probes = ["v(xdut.xarray.xt0_0.xc0_0.q)", "v(xdut.xarray.xt0_0.xc0_0.qb)",
+              "v(xdut.xarray.xt0_0.xc0_1.q)", "v(xdut.xarray.xt0_0.xc0_1.qb)", "v(xdut.bl0)"]
+    lines += ["", ".save " + " ".join(kept[:20] + probes)]
+    lines += [".save " + " ".join(kept[index:index + 8]) for index in range(20, len(kept), 8)]
+    lines += ["", f".tran 0.1n {program.time:g}n 0 2n", "", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+              "wrdata cycle.txt " + " ".join(kept[:20]),
+              "wrdata restore.txt v(vdda) " + " ".join(probes), ".endc", ""]
+    schedule = {
+        "data": "cycle.txt", "log": "run.log",
+        "q": [f"v(q{bit})" for bit in range(BITS)], "vdd": "v(vdd)", "vdda": "v(vdda)",
+        "supply_current": "i(vsupply)", "reads": program.reads, "stores": program.stores,
+        "pwr_en_rise_ns": program.pwr_en_rise, "restore_end_ns": program.restore_end,
+        "devices": devices(pattern),
+    }
+    return lines, schedule
+
+
+def read_deck():
+    program = Program()
+    far = WORDS - 1
+    program.write(far, 0x5555)
+    program.write(far - 1, 0xAAAA)
+    program.read(far, 0x5555)
+    timed = []
+    for word, value in ((far - 1, 0xAAAA), (far, 0x5555)):
+        timed.append((program.time + CYCLE / 2, word))
+        program.read(word, value)
+    lines = header("read.sp : read access of the far word",
+                   ["Writes 0x5555 to word 15 and 0xAAAA to word 14, then reads 15, 14, 15, so",
+                    "that every output toggles in the last two reads. Access runs from the",
+                    "selected wordline's 50% rise to the slowest output's 50% crossing."])
+    lines += supply_lines(program) + [""] + stimulus(program) + [""] + macro(10e3) + [""]
+    names = []
+    for index, (clock, word) in enumerate(timed):
+        lines.append(f".meas tran wl_{index} when v(xdut.wl{word})={{vdd/2}} rise=1 td={clock:g}n")
+        for bit in range(BITS):
+            lines.append(f".meas tran q{bit}_{index} when v(q{bit})={{vdd/2}} cross=1 td={clock:g}n")
+            names.append(f"q{bit}_{index}-wl_{index}")
+    worst = names[0]
+    for name in names[1:]:
+        worst = f"max({worst},{name})"
+    lines += [f".meas tran access_ns param='1e9*{worst}'", "",
+              ".save " + " ".join([f"v(q{bit})" for bit in range(BITS)] + [f"v(xdut.wl{far})", f"v(xdut.wl{far - 1})"]),
+              f".tran 0.05n {program.time:g}n 0 0.5n", ""]
+    return lines
+
+
+def main():
+    out = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
+    out.mkdir(parents=True, exist_ok=True)
+    for name, pattern, other, r0 in (("cycle_checker", CHECKER, INVERSE, 10e3), ("cycle_inverse", INVERSE, CHECKER, 100e3)):
+        lines, schedule = cycle_deck(name, pattern, other, r0)
+        (out / f"{name}.sp").write_text("\n".join(lines))
+        (out / f"{name}.schedule.json").write_text(json.dumps(schedule, indent=1) + "\n")
+    (out / "read.sp").write_text("\n".join(read_deck()))
+
+
+if __name__ == "__main__":
+    main()

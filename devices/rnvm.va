@@ -1,0 +1,52 @@
+// ============================================================================
+// rnvm.va : charge-driven memristor, bench model only
+// ============================================================================
+`include "disciplines.vams"
+
+module rnvm_va(p, n, s);
+  inout p, n, s;
+  electrical p, n, s;
+
+  // resistance window
+  parameter real ron    = 10e3    from (0:inf);
+  parameter real roff   = 100e3   from (0:inf);
+  (* type="instance" *) parameter real r0 = 10e3 from [ron:roff];
+
+  // switching charges, fitted by devices/fit_rnvm.py: with 1.2 V across the
+  // device, SET from roff reaches 11 kOhm in 19 ns, RESET from ron 90 kOhm in 8 ns
+  parameter real qset   = 2.596e-13 from (0:inf);
+  parameter real qreset = 1.137e-13 from (0:inf);
+
+  // state node scale: V(s) is x, held on cstate so its currents stay near
+  // the circuit's own and the solver's absolute tolerances mean something
+  parameter real cstate = 1e-12     from (0:inf);
+
+  real x, xc, r, iset, window, rate, running, x0;
+
+  analog begin
+    // state and resistance
+    x0 = (roff - r0) / (roff - ron);
+    x  = V(s);
+    xc = min(max(x, 0.0), 1.0);
+    r  = ron * xc + roff * (1.0 - xc);
+    I(p, n) <+ V(p, n) / r;
+
+    // Biolek window: the bound the state runs toward closes, the other stays
+    // open, so a device at either bound can always leave it
+    iset = V(n, p) / r;
+    if (iset >= 0) begin
+      window = 1.0 - x * x;
+      rate   = iset * window / qset;
+    end else begin
+      window = 1.0 - (x - 1.0) * (x - 1.0);
+      rate   = iset * window / qreset;
+    end
+
+    // dx/dt = rate in a transient. The operating point pins x to r0, since a
+    // static current would otherwise drive the state to a bound.
+    running = ($abstime > 0) ? 1.0 : 0.0;
+    I(s) <+ ddt(cstate * V(s));
+    I(s) <+ -running * cstate * rate;
+    I(s) <+ (1.0 - running) * 1e-3 * (V(s) - x0);
+  end
+endmodule

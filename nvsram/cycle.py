@@ -1,0 +1,299 @@
+# ============================================================================
+# cycle.py : figures of a whole power-cycle run
+# ============================================================================
+import json
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from nvsram import MeasureError, read_table
+
+# bit levels, as fractions of v(vdd)
+HIGH_LEVEL = 0.7
+LOW_LEVEL  = 0.3
+
+# ramp levels, as fractions of the corner's VDD
+RAMP_START = 0.05
+RAMP_END   = 0.95
+
+# memristor, kOhm
+RON_KOHM  = 10.0
+ROFF_KOHM = 100.0
+
+NS = 1e-9
+
+
+# ----------------------------------------------------------------------------
+# schedule fields
+# ----------------------------------------------------------------------------
+def entry(mapping, key, where):
+    if not isinstance(mapping, dict):
+        raise MeasureError(f"{where} is not a JSON object")
+    if key not in mapping:
+        raise MeasureError(f"{where} has no key {key!r}")
+    return mapping[key]
+
+
+def number(mapping, key, where):
+    value = entry(mapping, key, where)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise MeasureError(f"{where}: {key!r} is not a number")
+    return float(value)
+
+
+def text(mapping, key, where):
+    value = entry(mapping, key, where)
+    if not isinstance(value, str) or not value:
+        raise MeasureError(f"{where}: {key!r} is not a name")
+    return value
+
+
+def items(mapping, key, where):
+    value = entry(mapping, key, where)
+    if not isinstance(value, list) or not value:
+        raise MeasureError(f"{where}: {key!r} is not a non-empty list")
+    return value
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"environment variable {name} is not set")
+    return value
+
+
+def load_schedule(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except OSError as error:
+        raise MeasureError(f"cannot read schedule {path}: {error}") from None
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"schedule {path} is not valid JSON: {error}") from None
+
+
+# ----------------------------------------------------------------------------
+# waveform helpers
+# ----------------------------------------------------------------------------
+def check_inside(time, moment, what):
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{what} at {moment / NS:g} ns lies outside the data "
+                           f"({time[0] / NS:g} to {time[-1] / NS:g} ns)")
+
+
+def value_at(time, values, moment, what):
+    check_inside(time, moment, what)
+    return float(np.interp(moment, time, values))
+
+
+def energy(time, power, start, stop, what):
+    check_inside(time, start, what)
+    check_inside(time, stop, what)
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    p = np.concatenate(([np.interp(start, time, power)], power[inside],
+                        [np.interp(stop, time, power)]))
+    return float(np.sum((p[1:] + p[:-1]) / 2 * np.diff(t)))
+
+
+def rising_crossing(time, values, level, after, what):
+    """First time after `after` that values rise through level."""
+    check_inside(time, after, what)
+    later = time > after
+    t = np.concatenate(([after], time[later]))
+    v = np.concatenate(([np.interp(after, time, values)], values[later]))
+    if v[0] >= level:
+        raise MeasureError(f"{what} is already at {v[0]:.4g} V, above "
+                           f"{level:.4g} V, at {after / NS:g} ns")
+    above = np.flatnonzero(v >= level)
+    if above.size == 0:
+        raise MeasureError(f"{what} never rises to {level:.4g} V after "
+                           f"{after / NS:g} ns")
+    k = above[0]
+    return t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1])
+
+
+# ----------------------------------------------------------------------------
+# memristor states from the log
+# ----------------------------------------------------------------------------
+def meas_value(log, name, path):
+    """Value of meas `name` in an ngspice log; a failed or absent meas is an error."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
+    failed = re.compile(rf"\b{re.escape(name)}\b.*\bfailed\b", re.IGNORECASE)
+    if failed.search(log):
+        raise MeasureError(f"meas {name} failed in {path}")
+    values = {match.group(1) for match in pattern.finditer(log)}
+    if not values:
+        raise MeasureError(f"{path} has no meas line {name}")
+    if len(values) > 1:
+        raise MeasureError(f"{path} gives meas {name} more than one value")
+    value = values.pop()
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasureError(f"meas {name} in {path} reads {value!r}, "
+                           "not a number") from None
+
+
+def resistance_kohm(state, name):
+    # The model clamps the state to 0..1 for its resistance, so a small
+    # overshoot of the integrated state is clamped here too.
+    if not -0.05 <= state <= 1.05:
+        raise MeasureError(f"{name}: state {state:g} is outside 0 to 1")
+    state = min(max(state, 0.0), 1.0)
+    return RON_KOHM * state + ROFF_KOHM * (1.0 - state)
+
+
+# ----------------------------------------------------------------------------
+# figures
+# ----------------------------------------------------------------------------
+def read_errors(table, schedule, time, supply):
+    q_names = items(schedule, "q", "schedule")
+    if len(q_names) != 16:
+        raise MeasureError(f"schedule: 'q' names {len(q_names)} columns, not 16")
+    q_columns = [table[name] for name in q_names]
+
+    errors = restore_errors = restore_reads = bits_read = 0
+    for index, read in enumerate(items(schedule, "reads", "schedule")):
+        where = f"schedule read {index}"
+        moment = number(read, "t_ns", where) * NS
+        word = entry(read, "word", where)
+        expect = entry(read, "expect", where)
+        restore = entry(read, "restore", where)
+        if isinstance(expect, bool) or not isinstance(expect, int) or not 0 <= expect <= 0xFFFF:
+            raise MeasureError(f"{where}: 'expect' is not an integer 0 to 65535")
+        if not isinstance(restore, bool):
+            raise MeasureError(f"{where}: 'restore' is not true or false")
+
+        vdd = value_at(time, supply, moment, f"read of word {word}")
+        wrong = 0
+        for bit, column in enumerate(q_columns):
+            level = value_at(time, column, moment, f"read of word {word}")
+            wanted = (expect >> bit) & 1
+            if level > HIGH_LEVEL * vdd:
+                wrong += wanted != 1
+            elif level < LOW_LEVEL * vdd:
+                wrong += wanted != 0
+            else:
+                wrong += 1
+        errors += wrong
+        bits_read += len(q_columns)
+        if restore:
+            restore_errors += wrong
+            restore_reads += 1
+
+    if restore_reads == 0:
+        raise MeasureError("schedule has no read after restore")
+    return errors, restore_errors, bits_read
+
+
+def store_energy_pj(table, schedule, time, supply):
+    power = supply * -table[text(schedule, "supply_current", "schedule")]
+    worst = None
+    for index, store in enumerate(items(schedule, "stores", "schedule")):
+        where = f"schedule store {index}"
+        start = number(store, "from_ns", where) * NS
+        stop = number(store, "to_ns", where) * NS
+        word = entry(store, "word", where)
+        if stop <= start:
+            raise MeasureError(f"{where}: 'to_ns' is not after 'from_ns'")
+        picojoules = energy(time, power, start, stop, f"store of word {word}") * 1e12
+        worst = picojoules if worst is None else max(worst, picojoules)
+    return worst
+
+
+def ramp_figures(schedule, time, array_supply, corner_vdd):
+    rise = number(schedule, "pwr_en_rise_ns", "schedule") * NS
+    start = rising_crossing(time, array_supply, RAMP_START * corner_vdd, rise, "v(vdda)")
+    end = rising_crossing(time, array_supply, RAMP_END * corner_vdd, rise, "v(vdda)")
+    return (end - start) / 1e-6, (start - rise) / 1e-6, (end - rise) / 1e-6
+
+
+def device_figures(schedule, directory):
+    log_path = directory / text(schedule, "log", "schedule")
+    try:
+        log = log_path.read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"cannot read log {log_path}: {error}") from None
+
+    after_store = {"hrs": [], "lrs": []}
+    after_restore = {"hrs": [], "lrs": []}
+    for index, device in enumerate(items(schedule, "devices", "schedule")):
+        where = f"schedule device {index}"
+        name = text(device, "name", where)
+        kind = entry(device, "state", where)
+        if kind not in after_store:
+            raise MeasureError(f"{where}: 'state' is not 'hrs' or 'lrs'")
+        for phase, results in (("store", after_store), ("restore", after_restore)):
+            meas = f"{phase}_{name}"
+            results[kind].append(resistance_kohm(meas_value(log, meas, log_path), meas))
+
+    for kind in after_store:
+        if not after_store[kind]:
+            raise MeasureError(f"schedule lists no {kind} device")
+    return (min(after_store["hrs"]), max(after_store["lrs"]),
+            max(after_restore["lrs"]), min(after_restore["hrs"]))
+
+
+def measure(schedule_path):
+    directory = Path(environment("SIGNOFF_DIR"))
+    corner_vdd_text = environment("SIGNOFF_VDD")
+    try:
+        corner_vdd = float(corner_vdd_text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is {corner_vdd_text!r}, not a number") from None
+    if not corner_vdd > 0:
+        raise MeasureError(f"SIGNOFF_VDD is {corner_vdd_text!r}, not a supply")
+
+    schedule = load_schedule(schedule_path)
+    table = read_table(directory / text(schedule, "data", "schedule"))
+    time = table["time"]
+    supply = table[text(schedule, "vdd", "schedule")]
+    array_supply = table[text(schedule, "vdda", "schedule")]
+
+    errors, restore_errors, bits_read = read_errors(table, schedule, time, supply)
+    store_pj = store_energy_pj(table, schedule, time, supply)
+    ramp_us, ramp_delay_us, ramp_total_us = ramp_figures(schedule, time, array_supply, corner_vdd)
+
+    restore_end = number(schedule, "restore_end_ns", "schedule") * NS
+    drop_v = (value_at(time, supply, restore_end, "end of restore")
+              - value_at(time, array_supply, restore_end, "end of restore"))
+
+    hrs_min, lrs_max, lrs_after, hrs_after_min = device_figures(schedule, directory)
+
+    return [
+        ("errors",             errors),
+        ("restore_errors",     restore_errors),
+        ("store_pj",           store_pj),
+        ("ramp_us",            ramp_us),
+        ("ramp_delay_us",      ramp_delay_us),
+        ("ramp_total_us",      ramp_total_us),
+        ("vdda_drop_mv",       drop_v * 1e3),
+        ("hrs_min_kohm",       hrs_min),
+        ("lrs_max_kohm",       lrs_max),
+        ("lrs_after_kohm",     lrs_after),
+        ("hrs_after_min_kohm", hrs_after_min),
+        ("bits_read",          bits_read),
+    ]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m nvsram.cycle SCHEDULE_JSON", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(argv[0])
+    except MeasureError as error:
+        print(f"nvsram.cycle: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
