@@ -250,8 +250,24 @@ def read_deck():
     worst = names[0]
     for name in names[1:]:
         worst = f"max({worst},{name})"
-    lines += [f".meas tran access_ns param='1e9*{worst}'", "",
-              ".save " + " ".join([f"v(q{bit})" for bit in range(BITS)] + [f"v(xdut.wl{far})", f"v(xdut.wl{far - 1})"]),
+    lines += [f".meas tran access_ns param='1e9*{worst}'", ""]
+
+    lines.append("* bitline split when sae fires, the least of every column and both reads")
+    splits = []
+    for index, (clock, word) in enumerate(timed):
+        lines.append(f".meas tran sae_{index} when v(xdut.sae)={{vdd/2}} rise=1 td={clock:g}n")
+        for bit in range(BITS):
+            lines.append(f".meas tran split{bit}_{index} find par('abs(v(xdut.bl{bit})-v(xdut.blb{bit}))')"
+                         f" when v(xdut.sae)={{vdd/2}} rise=1 td={clock:g}n")
+            splits.append(f"split{bit}_{index}")
+    least = splits[0]
+    for name in splits[1:]:
+        least = f"min({least},{name})"
+    lines += [f".meas tran sae_split_mv param='1e3*{least}'",
+              ".meas tran sae_delay_ns param='1e9*max(sae_0-wl_0,sae_1-wl_1)'", ""]
+    bitlines = [f"v(xdut.bl{bit}) v(xdut.blb{bit})" for bit in range(BITS)]
+    lines += [".save " + " ".join([f"v(q{bit})" for bit in range(BITS)] + [f"v(xdut.wl{far})", f"v(xdut.wl{far - 1})"]),
+              ".save v(xdut.sae) " + " ".join(bitlines[:8]), ".save " + " ".join(bitlines[8:]),
               f".tran 0.05n {program.time:g}n 0 0.5n", ""]
     return lines
 

@@ -46,7 +46,8 @@ xpre_buf pre_b pre_or vdd vss sg13g2_buf_8
 xwlen_and wlen_and clk_gated clk_late pre_b vdd vss sg13g2_and3_1
 xwen_and  wen_and  clk_gated clk_late pre_b we vdd vss sg13g2_and4_1
 
-* _4 drive: 16 row gates of 3.5 um and the wire, about 80 fF
+* _4 drive: 17 row gates of 3.5 um (16 rows and the replica) and the wire,
+* about 85 fF
 xwlen_buf wlen wlen_and vdd vss sg13g2_buf_4
 
 * _8 drive: 16 columns of 4 um write-driver gate and the wire, about 90 fF
@@ -57,9 +58,11 @@ xwen_buf wen wen_and vdd vss sg13g2_buf_8
 * ----------------------------------------------------------------------------
 
 * replica row
-* a real row driver into a real row's gate load, so that rwl rises as a
-* selected wordline does at every corner
-xrep_row  vdd wlen_and vss vss rwl rep_swl vdd vss wl_driver
+* a real row driver on the buffered wlen, into a real row's gate load, so
+* that rwl rises with a selected wordline at every corner. Driven from
+* wlen_and, ahead of the wlen buffer, rwl led wl by the buffer's delay and sae
+* fired with the bitlines split by only 31 mV (design notes)
+xrep_row  vdd wlen vss vss rwl rep_swl vdd vss wl_driver
 xrep_load vss rwl vss vss sg13_lv_nmos w=21.6u l=0.13u ng=27
 crep_wl   rwl vss 9.6f
 
@@ -75,9 +78,9 @@ crep_bl  rbl vss 8f
 xrep_pre_or rep_pre_b clk_gated clk_late vdd vss sg13g2_or2_1
 
 * replica cells
-* five stacks sized as in the cell: with rwl leading wl by the wlen buffer,
-* sae then finds bl split by about 190 mV at typ and over 100 mV at the
-* slow NMOS corners
+* four stacks sized as in the cell, so rbl falls four times as fast as a
+* read bitline; sae then rises about 0.2 ns after wl, with the bitlines split
+* by about 0.5 V at typ, over forty sigma of the sense amplifier's offset
 xrep_pg1 rbl    rwl rep_q1 vss sg13_lv_nmos w=0.8u l=0.13u
 xrep_pd1 rep_q1 vdd vss    vss sg13_lv_nmos w=1.6u l=0.13u
 xrep_pg2 rbl    rwl rep_q2 vss sg13_lv_nmos w=0.8u l=0.13u
@@ -86,10 +89,8 @@ xrep_pg3 rbl    rwl rep_q3 vss sg13_lv_nmos w=0.8u l=0.13u
 xrep_pd3 rep_q3 vdd vss    vss sg13_lv_nmos w=1.6u l=0.13u
 xrep_pg4 rbl    rwl rep_q4 vss sg13_lv_nmos w=0.8u l=0.13u
 xrep_pd4 rep_q4 vdd vss    vss sg13_lv_nmos w=1.6u l=0.13u
-xrep_pg5 rbl    rwl rep_q5 vss sg13_lv_nmos w=0.8u l=0.13u
-xrep_pd5 rep_q5 vdd vss    vss sg13_lv_nmos w=1.6u l=0.13u
 
-* idle access drains, 11 of the cell's 0.8 um
+* idle access drains, 12 of the cell's 0.8 um
 xrep_off1  rbl vss vss vss sg13_lv_nmos w=0.8u l=0.13u
 xrep_off2  rbl vss vss vss sg13_lv_nmos w=0.8u l=0.13u
 xrep_off3  rbl vss vss vss sg13_lv_nmos w=0.8u l=0.13u
@@ -101,6 +102,7 @@ xrep_off8  rbl vss vss vss sg13_lv_nmos w=0.8u l=0.13u
 xrep_off9  rbl vss vss vss sg13_lv_nmos w=0.8u l=0.13u
 xrep_off10 rbl vss vss vss sg13_lv_nmos w=0.8u l=0.13u
 xrep_off11 rbl vss vss vss sg13_lv_nmos w=0.8u l=0.13u
+xrep_off12 rbl vss vss vss sg13_lv_nmos w=0.8u l=0.13u
 
 * switch drains
 * 16 of the cell's 1.0 um, tied straight to rbl; through the memristors they

@@ -1,0 +1,83 @@
+.. ==========================================================================
+.. notes.rst : design failures met on the way, with cause and fix
+.. ==========================================================================
+
+=====================
+Design failure notes
+=====================
+
+Each failure below was seen in a simulation of the macro or one of its
+blocks at the typical corner, on the schematic. Each entry gives what was
+seen, the cause and the fix that was made.
+
+1. Failures
+===========
+
+1.1 Macro operating point left every latch metastable
+------------------------------------------------------
+The first cycle bench spent most of its time in the first nanoseconds. The
+operating point had found all 256 latches at mid-supply, drawing 7.5 mA of
+crowbar current, and the transient stopped with "timestep too small" when
+the first edge upset them together. The cause is that a symmetric latch has
+a valid DC solution at its balance point. The generated decks now start
+every latch at 0 with ``.ic``, as a real array leaves power-up decided.
+
+1.2 Restore bench took 90 s a sample
+-------------------------------------
+restore_cell simulates 14 us, most of it idle. ``.tran 1n`` caps the
+largest step at 1 ns, so the idle time alone cost some 14,000 steps. The
+deck now gives ``.tran 5n ... 0 20n``, which takes a sample in about 17 s
+with the same restore figures.
+
+1.3 Header ramp too slow, and VDDA drop too large
+--------------------------------------------------
+With a 80 um rhigh gate resistor the Miller ramp took 1.03 us from 5% to
+95% of VDD, outside the supply ramp row. The resistor was shortened to
+55 um (ramp 0.64 to 0.66 us at typical). With a 400 um switch VDDA sat
+35 mV below VDD at the 5.8 mA restore load, more than the 2.5% budget of
+the plan; the switch is now 800 um (19 to 21 mV).
+
+1.4 Macro read took 225 s
+--------------------------
+The whole macro is about 13,000 equations of PSP devices. The default
+sparse solver and reltol of 1e-4 cost 225 s for a 70 ns read. The macro
+decks now use KLU with reltol 1e-3, which takes 100 s and moves the access
+time by 3%.
+
+1.5 RESET through the switch leaves HRS short of 90 kOhm
+---------------------------------------------------------
+The switch NMOS passes the '1' as a source follower, so the memristor sees
+about VDD - Vtn in RESET. With the switch wordline at VDD, 12 ns of RESET
+reaches 84 kOhm at typical in a one-cell run, against 90 kOhm for a
+complete RESET. A switch wordline of 1.5 V reaches 90.5 kOhm. The boosted
+switch wordline is not built yet, so the row store_hrs stays open.
+
+1.6 Read SNM deck could not scale its forcing source
+-----------------------------------------------------
+The butterfly deck first set its forcing source from a control variable
+read as ``$&vdd``, which is a parameter and not a vector, so every sweep
+failed. The forcing is now an E-source scaled by ``{vdd}``, and the sweep
+runs over a unit range with ``setscale``.
+
+1.7 Sense-amplifier offset sigma above its row
+-----------------------------------------------
+The first StrongARM had a 3.0/0.35 um input pair and a 1.5/0.2 um latch
+NMOS. Forty mismatch seeds at typ gave an offset sigma of 17.9 mV against
+the 12 mV row (sa_offset run). Splitting the sizes in hand runs of twenty
+seeds showed both sources matter: a larger pair alone gave 13.1 mV, a larger
+latch alone 11.0 mV. The pair is now 8.0/0.5 um and the latch 4.0/0.4 um
+NMOS and 2.0/0.4 um PMOS: 7.6 mV sigma over forty seeds at typ (sa_offset
+run, schematic), and 6.4 to 7.1 mV at the four other process corners in
+hand runs of twenty seeds at 25 C. The decision takes 0.44 to 0.49 ns.
+
+1.8 Sense enable fired before the bitlines split
+-------------------------------------------------
+The read bench's waveform showed sae rising 23 ps after the selected
+wordline, with the least bitline split at sae 31 mV, about two sigma of the
+first sense amplifier's offset; the reads passed only because that sample
+had no mismatch. The replica wordline was driven from the AND gate ahead of
+the wlen buffer, so it led every real wordline by the buffer's delay, and
+five replica cells pulled rbl down five times as fast as a bitline. The
+replica row now hangs on the buffered wlen with four replica cells: in hand
+runs of the read bench at typ, sae followed wl by 0.20 ns with a 505 mV
+split (0.23 ns and 584 mV with three cells, 0.29 ns and 724 mV with two).
