@@ -4,7 +4,9 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CYCLE_RUN := build/signoff/nvsram.sim.cycle_checker/spec/cycle_checker/typ
+CYCLE_OUT := build/cycle
+CYCLE_RUN := $(CYCLE_OUT)/spec/cycle_checker/typ
+CELL := xdut.xarray.xt0_0
 
 .PHONY: all netlists cycle test pytest signoff clean
 
@@ -19,11 +21,17 @@ netlists:
 	$(PYTHON) cells/make_array.py
 	$(PYTHON) benches/make_cycle.py
 
-# whole power cycle at typical, and the restore plot from that run
+# whole power cycle at typical, and the restore plot from that run: word 0
+# holds 0xAAAA, so bit 1 restores a '1' and bit 0 a '0'; pwr_en rises at
+# 1690 ns and the restore ends at 2890 ns
 cycle: all
-	$(SIGNOFF) sim signoff/nvsram.toml cycle_checker --corner typ
+	$(SIGNOFF) sim signoff/nvsram.toml cycle_checker --corner typ --samples 0 \
+		--out $(CYCLE_OUT)
 	$(PYTHON) -m nvsram.plot_restore $(CYCLE_RUN)/restore.txt doc/restore_typ.png \
-		--run "cycle_checker, typ, schematic"
+		--run "cycle_checker, typ, schematic" --from-ns 1650 --to-ns 2900 \
+		--vdda "v(xdut.vdda)" \
+		--q1 "v($(CELL).xc0_1.q)" --qb1 "v($(CELL).xc0_1.qb)" \
+		--q0 "v($(CELL).xc0_0.q)" --qb0 "v($(CELL).xc0_0.qb)" --bitline "v(xdut.bl0)"
 
 pytest: all
 	$(PYTHON) -m pytest -q tests

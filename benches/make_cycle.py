@@ -207,7 +207,7 @@ def cycle_deck(name, pattern, other, r0):
             for side in "lr":
                 lines.append(f".meas tran store_r{row:02d}c{column:02d}{side} find {state(row, column, side)} at={stored:g}n")
                 lines.append(f".meas tran restore_r{row:02d}c{column:02d}{side} find {state(row, column, side)} at={restored:g}n")
-    kept = ([f"v(q{bit})" for bit in range(BITS)] + ["v(vdd)", "v(vdda)", "i(vsupply)", "v(pwr_en)"]
+    kept = ([f"v(q{bit})" for bit in range(BITS)] + ["v(vdd)", "v(xdut.vdda)", "i(vsupply)", "v(pwr_en)"]
             + [state(row, column, side) for row in range(WORDS) for column in range(BITS) for side in "lr"])
     probes = ["v(xdut.xarray.xt0_0.xc0_0.q)", "v(xdut.xarray.xt0_0.xc0_0.qb)",
               "v(xdut.xarray.xt0_0.xc0_1.q)", "v(xdut.xarray.xt0_0.xc0_1.qb)", "v(xdut.bl0)"]
@@ -215,10 +215,10 @@ def cycle_deck(name, pattern, other, r0):
     lines += [".save " + " ".join(kept[index:index + 8]) for index in range(20, len(kept), 8)]
     lines += ["", f".tran 0.1n {program.time:g}n 0 2n", "", ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata cycle.txt " + " ".join(kept[:20]),
-              "wrdata restore.txt v(vdda) " + " ".join(probes), ".endc", ""]
+              "wrdata restore.txt v(xdut.vdda) " + " ".join(probes), ".endc", ""]
     schedule = {
         "data": "cycle.txt", "log": "run.log",
-        "q": [f"v(q{bit})" for bit in range(BITS)], "vdd": "v(vdd)", "vdda": "v(vdda)",
+        "q": [f"v(q{bit})" for bit in range(BITS)], "vdd": "v(vdd)", "vdda": "v(xdut.vdda)",
         "supply_current": "i(vsupply)", "reads": program.reads, "stores": program.stores,
         "pwr_en_rise_ns": program.pwr_en_rise, "restore_end_ns": program.restore_end,
         "devices": devices(pattern),

@@ -167,8 +167,13 @@ xload_c vdda 0 cap_cmim w=26e-6 l=26e-6
 .meas tran fails_after_store param='(q1_stored < 0.5*vdd ? 1 : 0) + (q0_stored > 0.5*vdd ? 1 : 0)'
 .meas tran x_hrs_before find v(xm0l.s) at={t_r1}
 .meas tran hrs_drift_pct param='((10e3*x_hrs_before + 100e3*(1-x_hrs_before)) - rhrs)/rhrs*100'
-.meas tran x_lrs1 find v(xm0r.s) at={t_e1+20n}
-.meas tran x_lrs0 find v(xm1l.s) at={t_e1+20n}
+.meas tran x_lrs1_first find v(xm0r.s) at={t_e1+20n}
+.meas tran x_lrs0_first find v(xm1l.s) at={t_e1+20n}
+.meas tran lrs_first_kohm param='10*min(x_lrs1_first,x_lrs0_first) + 100*(1-min(x_lrs1_first,x_lrs0_first))'
+
+* LRS after the second restore, before the store refreshes it
+.meas tran x_lrs1 find v(xm0r.s) at={t_e2+20n}
+.meas tran x_lrs0 find v(xm1l.s) at={t_e2+20n}
 .meas tran lrs_after_kohm param='10*min(x_lrs1,x_lrs0) + 100*(1-min(x_lrs1,x_lrs0))'
 .meas tran bl_max  max v(bl)  from={t_r1} to={t_e1}
 .meas tran blb_max max v(blb) from={t_r1} to={t_e1}

@@ -25,12 +25,22 @@ def arguments(argv):
     parser.add_argument("--q0", default="v(q0)", help="Q of the cell restoring '0'")
     parser.add_argument("--qb0", default="v(qb0)", help="QB of the cell restoring '0'")
     parser.add_argument("--bitline", default="v(bl)")
+    parser.add_argument("--from-ns", type=float, default=None,
+                        help="start of the plotted window (default: the first point)")
+    parser.add_argument("--to-ns", type=float, default=None,
+                        help="end of the plotted window (default: the last point)")
     return parser.parse_args(argv)
 
 
 def plot(options):
     table = read_table(options.data)
     time_ns = table["time"] * 1e9
+    start = time_ns[0] if options.from_ns is None else options.from_ns
+    stop = time_ns[-1] if options.to_ns is None else options.to_ns
+    window = (time_ns >= start) & (time_ns <= stop)
+    if stop <= start or window.sum() < 2:
+        raise MeasureError(f"the window {start:g} to {stop:g} ns holds fewer "
+                           f"than two points of {options.data}")
     traces = [
         (options.vdda,    "VDDA",      "black",    "-",  1.0),
         (options.q1,      "Q, '1'",    "tab:blue", "-",  1.6),
@@ -39,13 +49,13 @@ def plot(options):
         (options.qb0,     "QB, '0'",   "tab:red",  "--", 1.6),
         (options.bitline, "bitline",   "gray",     ":",  1.2),
     ]
-    columns = [(table[name], label, color, style, width)
+    columns = [(table[name][window], label, color, style, width)
                for name, label, color, style, width in traces]
 
     run = options.run or table.path.resolve().parent.name
     figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
     for values, label, color, style, width in columns:
-        axes.plot(time_ns, values, color=color, linestyle=style, linewidth=width,
+        axes.plot(time_ns[window], values, color=color, linestyle=style, linewidth=width,
                   label=label)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("voltage (V)")

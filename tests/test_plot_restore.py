@@ -3,6 +3,7 @@
 # ============================================================================
 import matplotlib.image
 import numpy as np
+import pytest
 
 from nvsram import plot_restore
 
@@ -42,3 +43,26 @@ def test_missing_data_fails(tmp_path, capsys):
     assert plot_restore.main([str(tmp_path / "none.txt"), str(png)]) != 0
     assert "none.txt" in capsys.readouterr().err
     assert not png.exists()
+
+
+@pytest.mark.parametrize("window, message", [
+    (("1500", "2000"), "window"),
+    (("900", "100"), "window"),
+])
+def test_bad_window_fails(tmp_path, capsys, window, message):
+    data = tmp_path / "restore.txt"
+    png = tmp_path / "restore.png"
+    write_run(data)
+    assert plot_restore.main([str(data), str(png), "--from-ns", window[0],
+                              "--to-ns", window[1]]) != 0
+    assert message in capsys.readouterr().err
+    assert not png.exists()
+
+
+def test_window_inside_run(tmp_path):
+    data = tmp_path / "restore.txt"
+    png = tmp_path / "restore.png"
+    write_run(data)
+    assert plot_restore.main([str(data), str(png), "--from-ns", "100",
+                              "--to-ns", "900"]) == 0
+    assert png.exists()
