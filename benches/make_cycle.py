@@ -17,7 +17,8 @@ WORDS = 16
 START = 20.0
 CYCLE = 10.0          # 100 MHz, clk high for the second half
 ADDRESS_AFTER = 1.0   # inputs move 1 ns after clk falls
-STORE_WORD = 45.0     # RESET 12, gap 2, SET 25, margins
+RESET_SLOT = 16.0     # one word's RESET: address, 12 ns, gap
+SET_SLOT = 29.0       # one word's SET: address, 25 ns, gap
 RESET_NS = 12.0
 SET_NS = 25.0
 OFF_LEAD = 100.0      # pwr_en low before VDD falls
@@ -90,17 +91,24 @@ class Program:
         self.access(word)
         self.reads.append({"t_ns": self.time + 0.9, "word": word, "expect": expect, "restore": restore})
 
-    def store(self, word):
-        start = self.time
-        self.address(word)
-        self.waves["nv_store"].set(start + 1.5, 1)
-        self.waves["nv_reset"].set(start + 2, 1)
-        self.waves["nv_reset"].set(start + 2 + RESET_NS, 0)
-        self.waves["nv_set"].set(start + 4 + RESET_NS, 1)
-        self.waves["nv_set"].set(start + 4 + RESET_NS + SET_NS, 0)
-        self.waves["nv_store"].set(start + 4.5 + RESET_NS + SET_NS, 0)
-        self.stores.append({"word": word, "from_ns": start + 1.5, "to_ns": start + STORE_WORD})
-        self.time += STORE_WORD
+    def store(self, words):
+        """Store of the given words: the RESET of every word, then the SET of
+        every word. The bitlines then fall to VSS once and rise to VDD once in
+        the whole store; a swing on a bitline pushes the charge of every
+        unselected memristor node through its device (design failure notes)."""
+        self.waves["nv_store"].set(self.time + 1.5, 1)
+        windows = {word: [] for word in words}
+        for pulse, slot, length in (("nv_reset", RESET_SLOT, RESET_NS),
+                                    ("nv_set", SET_SLOT, SET_NS)):
+            for word in words:
+                start = self.time
+                self.address(word)
+                self.waves[pulse].set(start + 2, 1)
+                self.waves[pulse].set(start + 2 + length, 0)
+                windows[word].append([start + 1.5, start + slot])
+                self.time += slot
+        self.waves["nv_store"].set(self.time - 1.5, 0)
+        self.stores += [{"word": word, "windows": windows[word]} for word in words]
 
     def power_cycle(self):
         self.waves["pwr_en"].set(self.time, 0)
@@ -124,8 +132,7 @@ def cycle_program(pattern, other):
     for word in range(WORDS):
         program.read(word, pattern[word])
     program.store_start = program.time
-    for word in range(WORDS):
-        program.store(word)
+    program.store(range(WORDS))
     program.store_end = program.time
     for word in range(WORDS):
         program.write(word, other[word])
@@ -213,9 +220,12 @@ def cycle_deck(name, pattern, other, r0):
               "v(xdut.xarray.xt0_0.xc0_1.q)", "v(xdut.xarray.xt0_0.xc0_1.qb)", "v(xdut.bl0)"]
     lines += ["", ".save " + " ".join(kept[:20] + probes)]
     lines += [".save " + " ".join(kept[index:index + 8]) for index in range(20, len(kept), 8)]
-    lines += ["", f".tran 0.1n {program.time:g}n 0 2n", "", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+    lines += ["", "* max step 0.5 ns: with 2 ns, Newton fails at VDD rise as the periphery wakes",
+              f".tran 0.1n {program.time:g}n 0 0.5n", "",
+              "* quit ends the batch run here: without it ngspice -b runs the .tran again",
+              ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata cycle.txt " + " ".join(kept[:20]),
-              "wrdata restore.txt v(xdut.vdda) " + " ".join(probes), ".endc", ""]
+              "wrdata restore.txt v(xdut.vdda) " + " ".join(probes), "quit", ".endc", ""]
     schedule = {
         "data": "cycle.txt", "log": "run.log",
         "q": [f"v(q{bit})" for bit in range(BITS)], "vdd": "v(vdd)", "vdda": "v(xdut.vdda)",

@@ -23,8 +23,8 @@ rsupply supply vdd 0.5
 .param t_r1=10.2u  t_p1={t_r1+50n}  t_e1={t_p1+1.2u}
 .param t_off1={t_e1+100n}
 .param t_r2={t_off1+300n} t_p2={t_r2+50n} t_e2={t_p2+1.2u}
-.param t_s0={t_e2+100n}  t_s1={t_s0+45n}
-.param t_off2={t_s1+45n}
+.param t_s0={t_e2+100n}
+.param t_off2={t_s0+90n}
 .param t_r3={t_off2+300n} t_p3={t_r3+50n} t_e3={t_p3+1.2u}
 .param t_end={t_e3+150n}
 .param edge=100p
@@ -42,15 +42,17 @@ vres res_in 0 pwl(0 0 {t_on} {vdd} {t_e1+5n} {vdd} {t_e1+5n+edge} 0 {t_off1} 0 {
 * pre_b: precharge only in idle after a restore
 vpre pre_in 0 pwl(0 0 {t_on} {vdd} {t_e1+10n} {vdd} {t_e1+10n+edge} 0 {t_off1-10n} 0 {t_off1-10n+edge} {vdd}
 + {t_e2+10n} {vdd} {t_e2+10n+edge} 0 {t_s0-10n} 0 {t_s0-10n+edge} {vdd} {t_e3+10n} {vdd} {t_e3+10n+edge} 0)
-* store of row 0 then row 1: RESET 12 ns, 2 ns gap, SET 25 ns
-vswlen swlen_in 0 pwl(0 0 {t_s0} 0 {t_s0+edge} {vdd} {t_s0+39n} {vdd} {t_s0+39n+edge} 0
-+ {t_s1} 0 {t_s1+edge} {vdd} {t_s1+39n} {vdd} {t_s1+39n+edge} 0)
+* store of rows 0 and 1 as the macro stores: the RESET of each row (12 ns),
+* then the SET of each row (25 ns), so that the bitlines fall and rise once
+vswlen swlen_in 0 pwl(0 0 {t_s0} 0 {t_s0+edge} {vdd} {t_s0+88n} {vdd} {t_s0+88n+edge} 0)
 vreset reset_in 0 pwl(0 0 {t_s0} 0 {t_s0+edge} {vdd} {t_s0+12n} {vdd} {t_s0+12n+edge} 0
-+ {t_s1} 0 {t_s1+edge} {vdd} {t_s1+12n} {vdd} {t_s1+12n+edge} 0)
-vset set_in 0 pwl(0 0 {t_s0+14n} 0 {t_s0+14n+edge} {vdd} {t_s0+39n} {vdd} {t_s0+39n+edge} 0
-+ {t_s1+14n} 0 {t_s1+14n+edge} {vdd} {t_s1+39n} {vdd} {t_s1+39n+edge} 0)
-vsel0 sel0_in 0 pwl(0 0 {t_s0-5n} 0 {t_s0-5n+edge} {vdd} {t_s1-3n} {vdd} {t_s1-3n+edge} 0)
-vsel1 sel1_in 0 pwl(0 0 {t_s1-2n} 0 {t_s1-2n+edge} {vdd} {t_off2-3n} {vdd} {t_off2-3n+edge} 0)
++ {t_s0+17n} 0 {t_s0+17n+edge} {vdd} {t_s0+29n} {vdd} {t_s0+29n+edge} 0)
+vset set_in 0 pwl(0 0 {t_s0+33n} 0 {t_s0+33n+edge} {vdd} {t_s0+58n} {vdd} {t_s0+58n+edge} 0
++ {t_s0+62n} 0 {t_s0+62n+edge} {vdd} {t_s0+87n} {vdd} {t_s0+87n+edge} 0)
+vsel0 sel0_in 0 pwl(0 0 {t_s0-3n} 0 {t_s0-3n+edge} {vdd} {t_s0+14n} {vdd} {t_s0+14n+edge} 0
++ {t_s0+31n} 0 {t_s0+31n+edge} {vdd} {t_s0+59n} {vdd} {t_s0+59n+edge} 0)
+vsel1 sel1_in 0 pwl(0 0 {t_s0+15n} 0 {t_s0+15n+edge} {vdd} {t_s0+30n} {vdd} {t_s0+30n+edge} 0
++ {t_s0+60n} 0 {t_s0+60n+edge} {vdd} {t_s0+88n} {vdd} {t_s0+88n+edge} 0)
 vzero zero 0 0
 
 xb_pwr    pwr_en  pwr_in    vdd 0 sg13g2_buf_2

@@ -21,7 +21,12 @@ module rnvm_va(p, n, s);
   // the circuit's own and the solver's absolute tolerances mean something
   parameter real cstate = 1e-12     from (0:inf);
 
-  real x, xc, r, iset, window, rate, running, x0;
+  // width of the direction step: 10 pA moves the state by under 1e-4 of its
+  // range in a microsecond (10 pA / qreset), so the blend changes no figure;
+  // the slope it adds to the rate is bounded whatever the width
+  parameter real iband  = 1e-11     from (0:inf);
+
+  real x, xc, r, iset, toset, window, rate, running, x0;
 
   analog begin
     // state and resistance
@@ -32,15 +37,15 @@ module rnvm_va(p, n, s);
     I(p, n) <+ V(p, n) / r;
 
     // Biolek window: the bound the state runs toward closes, the other stays
-    // open, so a device at either bound can always leave it
-    iset = V(n, p) / r;
-    if (iset >= 0) begin
-      window = 1.0 - x * x;
-      rate   = iset * window / qset;
-    end else begin
-      window = 1.0 - (x - 1.0) * (x - 1.0);
-      rate   = iset * window / qreset;
-    end
+    // open, so a device at either bound can always leave it. The choice of
+    // direction is a smooth step in the current (width iband), so that the
+    // rate has a continuous slope where a floating node's current crosses
+    // zero; above a few iband it is the plain step
+    iset   = V(n, p) / r;
+    toset  = 0.5 * (1.0 + tanh(iset / iband));
+    window = toset * (1.0 - x * x) / qset
+           + (1.0 - toset) * (1.0 - (x - 1.0) * (x - 1.0)) / qreset;
+    rate   = iset * window;
 
     // dx/dt = rate in a transient. The operating point pins x to r0, since a
     // static current would otherwise drive the state to a bound.

@@ -81,3 +81,65 @@ five replica cells pulled rbl down five times as fast as a bitline. The
 replica row now hangs on the buffered wlen with four replica cells: in hand
 runs of the read bench at typ, sae followed wl by 0.20 ns with a 505 mV
 split (0.23 ns and 584 mV with three cells, 0.29 ns and 724 mV with two).
+
+1.9 Cycle bench wrote no data: VDDA is not a node of the bench
+---------------------------------------------------------------
+The first cycle run at typical ended without cycle.txt: ``wrdata`` stopped
+on ``v(vdda)``, which the bench's top level does not have, because VDDA is
+made inside the macro by its header. The post script then failed on the
+missing file, as it must. The generator now records ``v(xdut.vdda)`` in
+both the data and the restore probes, and the schedule names that vector.
+
+1.10 LRS eroded by two restores without a store
+------------------------------------------------
+restore_cell at typical with HRS at 50 kOhm (four samples) restored both
+cells twice in a row. The LRS device of each cell took RESET-direction
+charge before each decision: 22.8 to 34.2 kOhm after the first restore and
+31.5 to 48.2 kOhm after the second, so a third power cycle would compare
+nearly equal devices. The cause is the restore itself, not a block: any
+current moves the charge-driven state. The fix is in the operations: every
+restore ends with a store of all 16 words, and the row restore_after_store
+holds a restore, store, power-off and restore sequence at zero failures.
+The sequencer that makes this store is not built yet; its rule stands in
+the pending list.
+
+1.11 Supply ramp time counted the header's dead time
+-----------------------------------------------------
+The first ramp figure ran from pwr_en's rise to VDDA at 95% of VDD. The
+header holds VDDA at zero until its gate passes the PMOS threshold, so
+about 0.15 us of that figure was delay and not ramp, and a near step after
+a long delay would have passed. ramp_us now runs from VDDA at 5% to 95% of
+VDD in both cycle benches and restore_cell (0.64 to 0.66 us at typical in
+restore_cell); the delay is printed apart as ramp_delay_us, and the
+project's row supply_ramp_total holds pwr_en's rise to 95% below 1.2 us.
+
+1.12 Store of one word eroded the words stored before it
+---------------------------------------------------------
+The first whole power cycle at typical (cycle_checker) read back every bit,
+but the devices after store told another story: the LRS devices of word 15,
+stored last, stood at 10.1 kOhm and those of word 0, stored first, at
+27.2 kOhm, in equal steps from word to word; the HRS devices moved the
+other way, from 89.7 to 85.1 kOhm. The cause is the bitline swing of each
+word's store. An unselected cell's memristor node sits behind an off switch
+with a femtofarad or two of junction and overlap capacitance, and follows
+its bitline through the memristor: a fall from VDD to VSS for the next
+word's RESET and the rise back for its SET push about 2 fC each way through
+every unselected device. RESET needs less charge than SET (Qreset 0.11 pC,
+Qset 0.26 pC) and the window slows each device near its own bound, so each
+swing pair moves both states toward the middle, by about 1.3% of the state
+range. The store now runs the RESET of every word first, with the bitlines
+held at VSS, and then the SET of every word, with the bitlines at VDD: the
+bitlines fall and rise once in the whole store, and each word still gets
+12 ns of RESET and 25 ns of SET. store_pj adds a word's two windows. The
+same charge moves with every write after the last store, one bitline per
+column and write; the store is therefore the last operation before the
+supply is cut, as the operations of the macro already ask.
+
+1.13 Cycle benches ran their transient twice
+---------------------------------------------
+A cycle run at typical took 46 minutes on one thread against a budget of
+25. ngspice in batch mode ran the deck's ``.tran`` once from the control
+block, which writes the waveforms, and then again as the batch analysis;
+the log held two "Initial Transient Solution" lines. The generated decks
+now end their control block with ``quit``, which stops the second run and
+keeps the measurements of the first.

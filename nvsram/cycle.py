@@ -190,16 +190,22 @@ def read_errors(table, schedule, time, supply):
 
 
 def store_energy_pj(table, schedule, time, supply):
+    """Largest energy drawn from VDD by one word's store: the sum over the
+    word's windows, its RESET and its SET, wherever they stand in the store."""
     power = supply * -table[text(schedule, "supply_current", "schedule")]
     worst = None
     for index, store in enumerate(items(schedule, "stores", "schedule")):
         where = f"schedule store {index}"
-        start = number(store, "from_ns", where) * NS
-        stop = number(store, "to_ns", where) * NS
         word = entry(store, "word", where)
-        if stop <= start:
-            raise MeasureError(f"{where}: 'to_ns' is not after 'from_ns'")
-        picojoules = energy(time, power, start, stop, f"store of word {word}") * 1e12
+        picojoules = 0.0
+        for part, window in enumerate(items(store, "windows", where)):
+            here = f"{where} window {part}"
+            if not isinstance(window, list) or len(window) != 2:
+                raise MeasureError(f"{here} is not a pair [from_ns, to_ns]")
+            start, stop = (number({"ns": bound}, "ns", here) * NS for bound in window)
+            if stop <= start:
+                raise MeasureError(f"{here}: its end is not after its start")
+            picojoules += energy(time, power, start, stop, f"store of word {word}") * 1e12
         worst = picojoules if worst is None else max(worst, picojoules)
     return worst
 

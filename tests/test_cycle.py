@@ -6,9 +6,10 @@
 #           2100 ns 0x5555 after restore, q3 high (flipped), q4 at 0.8 V
 #           (0.67 VDD, undecided)
 #           2300 ns 0x0F0F, q15 high (flipped)
-#   stores  100-140 ns at 1 mA flat, 48 pJ
-#           200-230 ns, current linear from 0.5 mA at 195 ns to 4 mA at
-#           235 ns, 0.9375 to 3.5625 mA across the window, 81 pJ
+#   stores  word 3, 100-140 ns at 1 mA flat, 48 pJ
+#           word 7, 200-215 and 215-230 ns, current linear from 0.5 mA at
+#           195 ns to 4 mA at 235 ns, 0.9375 to 3.5625 mA across the two
+#           windows, 81 pJ in all (28.6875 and 52.3125 pJ)
 #   ramp    vdda falls 300-400 ns, pwr_en at 1000 ns, vdda rises linearly
 #           from 0 at 1100 ns to 1.17 V at 1880 ns (1.5 mV/ns)
 #   devices hrs x 0.05/0.2 and 0.1/0.06, lrs x 0.99/0.98 and 0.995/0.9
@@ -137,6 +138,15 @@ def test_smaller_store_alone(case, capsys):
     assert figures_of(case, capsys)["store_pj"] == pytest.approx(48.0, rel=1e-5)
 
 
+def test_windows_of_a_word_add_up(case, capsys):
+    # word 7 without its SET window: 28.7 pJ, below word 3's 48 pJ
+    edit_schedule(case, lambda schedule: schedule["stores"][1]["windows"].pop())
+    assert figures_of(case, capsys)["store_pj"] == pytest.approx(48.0, rel=1e-5)
+    # word 7's SET window alone, 52.3 pJ, is the larger
+    edit_schedule(case, lambda schedule: schedule["stores"][1].update(windows=[[215, 230]]))
+    assert figures_of(case, capsys)["store_pj"] == pytest.approx(52.3125, rel=1e-5)
+
+
 # ----------------------------------------------------------------------------
 # missing or garbled inputs
 # ----------------------------------------------------------------------------
@@ -170,8 +180,15 @@ BROKEN = {
     "restore_flag":     (set_field(lambda s: s["reads"][0].update(restore="yes")), "restore"),
     "no_restore_read":  (set_field(lambda s: s["reads"].pop(1)), "no read after restore"),
     "read_outside":     (set_field(lambda s: s["reads"][2].update(t_ns=2500)), "outside the data"),
-    "store_outside":    (set_field(lambda s: s["stores"][1].update(to_ns=2500)), "outside the data"),
-    "store_reversed":   (set_field(lambda s: s["stores"][0].update(to_ns=90)), "not after"),
+    "store_outside":    (set_field(lambda s: s["stores"][1]["windows"][1].__setitem__(1, 2500)),
+                         "outside the data"),
+    "store_reversed":   (set_field(lambda s: s["stores"][0]["windows"][0].__setitem__(1, 90)),
+                         "not after"),
+    "store_no_windows": (set_field(lambda s: s["stores"][0].pop("windows")), "no key 'windows'"),
+    "store_window_pair": (set_field(lambda s: s["stores"][0]["windows"][0].append(150)),
+                          "not a pair"),
+    "store_window_text": (set_field(lambda s: s["stores"][0]["windows"][0].__setitem__(0, "100")),
+                          "not a number"),
     "restore_end_outside": (set_field(lambda s: s.update(restore_end_ns=-5)), "outside the data"),
     "column_missing":   (set_field(lambda s: s["q"].__setitem__(5, "v(q99)")),
                          "no column 'v(q99)'"),
