@@ -220,8 +220,8 @@ def cycle_deck(name, pattern, other, r0):
               "v(xdut.xarray.xt0_0.xc0_1.q)", "v(xdut.xarray.xt0_0.xc0_1.qb)", "v(xdut.bl0)"]
     lines += ["", ".save " + " ".join(kept[:20] + probes)]
     lines += [".save " + " ".join(kept[index:index + 8]) for index in range(20, len(kept), 8)]
-    lines += ["", "* max step 0.5 ns: with 2 ns, Newton fails at VDD rise as the periphery wakes",
-              f".tran 0.1n {program.time:g}n 0 0.5n", "",
+    lines += ["", "* max step 1 ns: with 2 ns, Newton fails at VDD rise as the periphery wakes",
+              f".tran 0.1n {program.time:g}n 0 1n", "",
               "* quit ends the batch run here: without it ngspice -b runs the .tran again",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
               "wrdata cycle.txt " + " ".join(kept[:20]),

@@ -11,8 +11,6 @@
 * complements
 * _1 drive: each feeds one or two gates
 xinv_we      we_b      we         vdd vss sg13g2_inv_1
-xinv_set     set_b     nv_set     vdd vss sg13g2_inv_1
-xinv_reset   reset_b   nv_reset   vdd vss sg13g2_inv_1
 xinv_restore restore_b nv_restore vdd vss sg13g2_inv_1
 
 * normal mode: powered and no nv operation
@@ -126,12 +124,24 @@ xsae_nblock sae     sae_block vss     vss sg13_lv_nmos w=4.0u l=0.13u
 * ----------------------------------------------------------------------------
 
 * store: powered, nv_store and no restore
-* swlen, SET and RESET wait for the precharge to be off; SET and RESET
-* exclude each other
 xstore     store     pwr_en nv_store restore_b     vdd vss sg13g2_and3_1
-xswlen_and swlen_and store  pre_b                  vdd vss sg13g2_and2_1
-xset_and   set_and   store  nv_set   reset_b pre_b vdd vss sg13g2_and4_1
-xreset_and reset_and store  nv_reset set_b   pre_b vdd vss sg13g2_and4_1
+
+* store phase: an SR latch set by nv_set and reset by nv_reset chooses the
+* bitline tie, which then holds for the whole phase, gaps between words
+* included; a bitline left floating in a gap was pulled toward the next
+* word's data and swung back at its pulse, and every swing pushed charge
+* through the memristors of all unselected cells (design notes). Both pulses
+* high at once drive both latch outputs low, so SET and RESET exclude each
+* other; the ties wait for the precharge to be off
+xph_set    set_ph    nv_reset reset_ph             vdd vss sg13g2_nor2_1
+xph_reset  reset_ph  nv_set   set_ph               vdd vss sg13g2_nor2_1
+xset_and   set_and   store    set_ph   pre_b       vdd vss sg13g2_and3_1
+xreset_and reset_and store    reset_ph pre_b       vdd vss sg13g2_and3_1
+
+* the switch wordline of the addressed word opens only during a pulse, on a
+* bitline already held by its tie
+xpulse     pulse     nv_set   nv_reset             vdd vss sg13g2_or2_1
+xswlen_and swlen_and store    pulse    pre_b       vdd vss sg13g2_and3_1
 
 * RESTORE tie while unpowered or restoring, once the precharge is off
 xrestore_req restore_req pwr_en     restore_b vdd vss sg13g2_nand2_1

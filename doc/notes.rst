@@ -143,3 +143,80 @@ block, which writes the waveforms, and then again as the batch analysis;
 the log held two "Initial Transient Solution" lines. The generated decks
 now end their control block with ``quit``, which stops the second run and
 keeps the measurements of the first.
+
+1.14 Cycle run stopped at VDD rise
+-----------------------------------
+Once the decks quit after one transient, cycle_checker at typical stopped
+at 1.534 us with "timestep too small ... trouble with node vdd", after
+about 19 minutes. VDD stood near 0.5 V, VDDA at 0.10 V, and the periphery
+was waking up: its gates cross their thresholds there together, and Newton
+failed at the step the timestep control had taken over the VDD edge from
+the 2 ns steps of the power-off. Three changes, each run alone to 1.7 us,
+did not help: a smooth choice of direction in the memristor model (the
+model keeps it), a 1 TOhm shunt on every memristor state node, and a
+100 pF decoupling capacitor at VDD. A largest step of 0.5 ns carried the
+run through (1.7 us in 1305 s against 1137 s to the failure), and so did
+1 ns over the whole cycle. The generated decks now give
+``.tran 0.1n ... 0 1n``: a whole cycle takes 24 minutes on one thread,
+against 26.5 minutes with 0.5 ns, with the same bit counts and figures
+within 4% (store_pj 58.1 against 56.0 pJ; ramp_us and store_hrs within
+0.3%); section 2 gives the times.
+
+1.15 SET phase of the store still eroded LRS, word by word
+-----------------------------------------------------------
+With RESET of every word before SET of every word (1.12), cycle_checker and
+cycle_inverse at typical still read back every bit, but the LRS devices
+after store stood at 10.1 kOhm for word 15, stored last, and 17.3 to
+18.2 kOhm for word 0, in steps of about 0.5 kOhm a word; store_lrs asks for
+11 kOhm at most. The HRS devices moved little (87.6 to 89.1 kOhm). The
+cause was the 4 ns gap between two words' SET pulses: the SET tie let go of
+the bitlines, while the switch wordline of the next word was already open,
+since swlen stayed high for the whole store. Each bitline floated and was
+pulled down through the next word's LRS device toward its '0' node, then
+rose back to VDD with the next pulse, and every such swing pushed charge in
+the RESET direction through the memristors of every unselected cell of the
+column, as in 1.12. control now keeps the bitline tie of the phase, chosen
+by an SR latch that nv_set sets and nv_reset resets, for the whole phase,
+gaps included, and opens the switch wordline only while nv_set or nv_reset
+is high. The bitlines then swing once in the whole store.
+After the change, the LRS devices after store stand at 10.1 to 10.4 kOhm
+in every word of both cycle benches at typical (store_lrs 10.43 kOhm), and
+the HRS devices at 85.0 kOhm in every word of cycle_checker: store_hrs is
+now set by the RESET through the switch alone (1.5).
+
+1.16 VDDA undershoot as the header turns on (seen, not fixed)
+--------------------------------------------------------------
+The restore plot of cycle_checker at typical, read before its figures were
+trusted, shows the array discharged at pwr_en (VDDA, Q and QB of both cells
+within a few millivolts of VSS, the bitline tied) and then VDDA falling to
+-0.127 V at 1719 ns, 29 ns after pwr_en, before it ramps. The cause is the
+header: pwr_en releases the VDDA discharge device at once, and the switch's
+gate, pulled down by the ramp resistor from VDD toward the switch's
+threshold, couples its fall through the Miller capacitor into the floating
+VDDA. No node of the array is disturbed by it: the latch nodes and the
+bitlines stay at VSS, so no memristor carries current, and the well diodes
+are forward biased by 0.13 V only. It is left for the header's next
+revision, which should release the discharge device only once the switch
+conducts.
+
+1.17 Runs stopped by timestep failures at corners (open)
+---------------------------------------------------------
+The full sign-off run at every corner, with the 1 ns largest step of 1.14,
+had 30 runs stop with "timestep too small": the fs_hot run of cycle_inverse
+at VDD rise (1.535 us), 28 of the 200 cell_write runs (10 at ss_cold,
+8 at typ, 5 at sf_hot, 4 at fs_hot, 1 at ff_hot) during the VDD or VDDA
+ramp, and 3 of the 400 restore_cell runs. All but one name node vdd. Reruns
+of the stopped cell_write runs, changing one thing at a time, found two
+causes. The memristor model clamps its state to [0, 1] with min and max
+before it computes the resistance, and every device of these benches
+starts at a bound, on the kink of the clamp: without the clamp (the state's
+window alone keeps it in range, and a floor of half of Ron guards the
+resistance), 19 of the 28 runs went through. The other 9 went through only
+when the header's gate-ramp resistor, the kit's rhigh (an r3_cmc model that
+warns that its internal nodes exceed its vmax while the gate sits at VDD),
+was replaced by a plain resistor of the same value, which the design may
+not use. A 1 nF decoupling capacitor at VDD also carried the one run tried.
+Neither fix has been run at every corner yet: the rows that lost runs stand
+on the pending list with their figures, and the fix goes with the header's
+revision for corners (a ramp current that does not hold rhigh at VDD
+against the substrate while off, and the model without the clamp).
