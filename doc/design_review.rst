@@ -15,7 +15,7 @@ round found four cases (C1 to C4). Each is entered below with its
 severity, the failing case, the fix that was made and the test or run that
 covers it, with its latest figure. Figures are from the schematic and name
 the run that made them; a run at "every corner" is the full sign-off run
-``signoff run signoff/nvsram.toml`` (section 4 gives its date).
+``signoff run signoff/nvsram.toml`` (section 5 gives its date).
 
 Severity is high where a binding row would fail or stored data would be
 lost, and medium where a run or a row could not be made as planned.
@@ -42,7 +42,11 @@ The table below gives the seven faults of the first round.
        by a Miller-held gate drive; nv_restore falls a fixed 1.2 us after
        pwr_en.
      - supply_ramp at every corner; restore_cell prints vdda_drop_mv at
-       the end of restore. @R1@
+       the end of restore. Latest: VDDA 20.0 mV below VDD at the end of
+       restore in restore_cell and 5.2 mV in cycle_checker, at typical.
+       At ss_cold the cycle_checker's VDDA is still 121 mV short at the
+       end of restore, as its ramp takes 1.2 us there (supply_ramp_total,
+       pending).
    * - R2
      - high
      - One restore tie carries the whole column, so the bitline lifts by
@@ -51,7 +55,9 @@ The table below gives the seven faults of the first round.
        the rest of the column (14 more cells, repeated instances) holding
        the opposite data.
      - restore_hrs50 with the column in place; restore_cell prints
-       bl_lift_mv. @R2@
+       bl_lift_mv. Latest: bitline lift 5.35 mV at typical (nominal);
+       restore_hrs50 met at typ, ff_hot, sf_hot and in the 39 fs_hot seeds
+       that ran through; pending at ss_cold.
    * - R3
      - high
      - Restore decides in subthreshold, where PMOS mismatch and the LRS
@@ -60,7 +66,11 @@ The table below gives the seven faults of the first round.
        decision; memristor devices on both sides in restore_cell, which
        restores twice.
      - restore_hrs50 and restore_hrs30 at every corner; restore_cell prints
-       fails_second and lrs_after_kohm after two restores. @R3@
+       fails_second and lrs_after_kohm after two restores. Latest at typical: nominal, fails_second 0, LRS
+       27.4 kOhm after the first restore and 38.8 kOhm after the second;
+       over 40 seeds, fails_second 0 and LRS up to 60.1 kOhm. The stretch
+       row restore_hrs30 misses at every corner (up to 1 fail a seed at
+       typical).
    * - R4
      - high
      - RESET through the NMOS switch is a source follower, so 12 ns leaves
@@ -68,7 +78,11 @@ The table below gives the seven faults of the first round.
      - A wide switch; rows store_hrs and store_lrs of the project. The
        boosted switch wordline is not built yet.
      - store_hrs and store_lrs at every corner from the cycle benches.
-       @R4@
+       Latest at typical: least HRS 85.0 kOhm (store_hrs,
+       pending; 77.4 kOhm at ss_cold), greatest LRS 10.43 kOhm (store_lrs,
+       met where the runs finished). Both are now the same in all 16 words:
+       the store holds the bitline tie for a whole phase (design failure
+       notes, 1.12 and 1.15).
    * - R5
      - high
      - With pwr_en low and VDD up, precharged bitlines put VDD across a
@@ -76,14 +90,16 @@ The table below gives the seven faults of the first round.
      - control takes pwr_en: while it is low, precharge is off, every
        bitline is tied to VSS and WL, SWL are low.
      - restore_cell holds VDD up with pwr_en low for 10 us before it
-       restores, and prints hrs_drift_pct. @R5@
+       restores, and prints hrs_drift_pct. Latest: HRS drift 0.04% at typical (nominal).
    * - R6
      - medium
      - A power cycle of the whole macro costs 15 to 90 min on one thread.
      - Budget of 25 min a cycle run with ``minutes = 45``; clk low outside
        reads and writes; the planted fault aims at sa_offset.
      - One cycle_checker run at typical on one thread, and the whole CI
-       run, timed (design failure notes, section 2). @R6@
+       run, timed (design failure notes, section 2). Latest: cycle_checker at typical 24 minutes
+       (1443 s) on one thread; the full sign-off run 78 minutes on 8
+       cores; CI on a fresh clone 78 minutes (budget 100, aim 30).
    * - R7
      - medium
      - model_hrs cannot be met by one statistical threshold, since one
@@ -111,17 +127,22 @@ of each.
        with HRS, and nothing forbids it.
      - Every restore ends with a store of all 16 words (operations rule,
        and the sequencer's rule on the pending list). Held: fails_second
-       is zero at typical but lrs_after_kohm reaches 48 kOhm against a
-       50 kOhm HRS.
+       is zero at typical but the LRS after two restores reaches 38.8 kOhm
+       (nominal) and 60.1 kOhm (worst of 40 seeds) against a 50 kOhm HRS.
      - Project row restore_after_store (restore_cell.fails_after_store,
-       40 seeds, every corner, HRS 50 kOhm). @C1@
+       40 seeds, every corner, HRS 50 kOhm). Latest: fails_after_store 0 in 40 seeds at typ,
+       ff_hot and sf_hot and in the 39 fs_hot seeds that ran through;
+       pending at ss_cold (up to 1 fail a seed, with the slow ramp).
    * - C2
      - ramp_us counted the header's dead time, so a near step after a long
        delay would pass as a 1 us ramp.
      - ramp_us runs from VDDA at 5% to 95% of VDD in the cycle benches and
        restore_cell; ramp_delay_us is printed apart. Held.
      - supply_ramp (cycle_checker.ramp_us) and project row
-       supply_ramp_total (pwr_en to 95%, at most 1.2 us). @C2@
+       supply_ramp_total (pwr_en to 95%, at most 1.2 us). Latest at typical: ramp_us 0.536 us, delay
+       0.092 us, total 0.629 us. supply_ramp is pending at ff_hot
+       (0.253 us), sf_hot and fs_hot; supply_ramp_total at ss_cold
+       (1.201 us).
    * - C3
      - The cell's write is never tested with mismatch, while the strong
        PMOS and the weak access NMOS both reduce write margin.
@@ -129,7 +150,10 @@ of each.
        wordline pulse and then applies a store RESET.
      - Project rows write_mismatch (cell_write.write_fails) and
        reset_hold (cell_write.store_upsets), 40 seeds at every corner.
-       @C3@
+       Latest: no failed write and no upset in any of
+       the 172 runs that ran through; 28 of the 200 runs stopped on
+       timestep failures, so both rows stand on the pending list (design
+       failure notes, 1.17).
    * - C4
      - Unreset sequencer outputs can raise swl and both bitlines while
        VDDA is still low, and SET every device of a word.
@@ -153,4 +177,15 @@ spacing fault stand on the pending list.
 5. Runs
 =======
 
-@RUNS@
+The figures above come from these runs, all on the schematic, on
+2026-12-25:
+
+- cycle_checker and cycle_inverse at typical, one thread each
+  (``signoff sim signoff/nvsram.toml cycle_checker --corner typ --samples 0``);
+- restore_cell at typical, nominal devices
+  (``signoff sim signoff/nvsram.toml restore_cell --corner typ --samples 0``);
+- the full sign-off run ``signoff run signoff/nvsram.toml`` at the five
+  corners with 40 mismatch seeds where a row asks for them (78 minutes on
+  8 cores), which ended SIGNOFF FAIL before the pending list held its
+  misses; the CI run on a fresh clone repeated it with the same figures
+  and ended SIGNOFF OPEN (4672 s).

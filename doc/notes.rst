@@ -215,8 +215,33 @@ resistance), 19 of the 28 runs went through. The other 9 went through only
 when the header's gate-ramp resistor, the kit's rhigh (an r3_cmc model that
 warns that its internal nodes exceed its vmax while the gate sits at VDD),
 was replaced by a plain resistor of the same value, which the design may
-not use. A 1 nF decoupling capacitor at VDD also carried the one run tried.
+not use (three of the nine were tried). With the clamp removed and a 1 nF
+decoupling capacitor at VDD in the bench, 8 of the 9 went through; the
+ninth (typ, seed 12) stopped still, at node vdd at 0.537 us, during the
+VDDA ramp.
 Neither fix has been run at every corner yet: the rows that lost runs stand
 on the pending list with their figures, and the fix goes with the header's
 revision for corners (a ramp current that does not hold rhigh at VDD
 against the substrate while off, and the model without the clamp).
+
+2. Run times
+============
+
+Times of the runs of 2026-12-25, on this machine (8 cores), from the
+schematic. The budgets are those of the design review (R6): 25 minutes a
+cycle run on one thread, and CI at most 100 minutes, aiming at 30.
+
+- cycle_checker at typical, one thread: 1443 s (24.1 minutes) with a 1 ns
+  largest step, 1590 s with 0.5 ns; cycle_inverse 1429 s. Within budget.
+- restore_cell at typical, one sample: about 25 s.
+- The full sign-off run ``signoff run signoff/nvsram.toml``: 4684 s
+  (78 minutes), of which the rows took 4277 s and the planted fault 406 s.
+  Ten cycle runs of about 24 minutes and 1,000 cell-bench samples on eight
+  cores set it.
+- CI, ``.ci/run`` on a fresh clone with an empty HOME: 4672 s
+  (78 minutes), ending SIGNOFF OPEN with every failure on the pending list.
+
+The whole CI run is within the 100-minute budget but well above the aim of
+30 minutes, and this is recorded as a miss of the aim. The cycle runs at five corners are the most of it; the way down
+lies in their step control, since the power-off and the hold after the
+ramp, where nothing moves, now take steps of at most 1 ns.

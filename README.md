@@ -46,7 +46,48 @@ Rnv8T Nonvolatile SRAM" (Asian Test Symposium 2013), sections II.B and IV.
 
 ## Results
 
-@RESULTS@
+Figures on the schematic (no layout is drawn yet), from the benches named in
+the run column. "full run" is `signoff run signoff/nvsram.toml` of 2026-12-25
+at the five corners (typ 1.2 V 25 C; ss_cold 1.08 V -40 C; ff_hot 1.32 V
+125 C; sf_hot and fs_hot 1.08 V 125 C), 40 mismatch seeds where the row asks
+for them (read SNM at 1.08 V at every corner). The worst column is the worst value over
+every corner and seed that ran through.
+
+| row | figure | limit | typ | worst | run | source | state |
+|---|---|---|---|---|---|---|---|
+| function_typical | cycle_checker.errors | 0 bits | 0 | - | cycle_checker, typ | schematic | met |
+| function | cycle_checker.errors | 0 bits | 0 | 0 | full run | schematic | met |
+| restore_checker | cycle_checker.restore_errors | 0 bits | 0 | 0 | full run | schematic | met |
+| restore_inverse | cycle_inverse.restore_errors | 0 bits | 0 | 0 (fs_hot run stopped) | full run | schematic | pending |
+| read_access | read.access_ns | at most 5 ns | 0.59 | 0.95 (ss_cold) | full run | schematic | met |
+| read_access_fast (stretch) | read.access_ns | at most 3.5 ns | 0.59 | 0.95 (ss_cold) | full run | schematic | met |
+| read_snm | snm.snm_mv | at least 60 mV | 227.3 (least of 40 seeds) | 179.6 (fs_hot, seed 12) | full run | schematic | met |
+| sa_offset | sa_offset.offset_mv (sigma, 40 seeds) | at most 12 mV | 7.63 | 9.28 (ff_hot) | full run | schematic | met |
+| store_energy | cycle_checker.store_pj (16 words) | at most 180 pJ | 58.1 | - | full run, typ | schematic | met |
+| supply_ramp | cycle_checker.ramp_us (5% to 95%) | 0.5 to 1.0 us | 0.536 | 0.253 (ff_hot) | full run | schematic | pending |
+| supply_ramp_total (own) | cycle_checker.ramp_total_us | at most 1.2 us | 0.629 | 1.201 (ss_cold) | full run | schematic | pending |
+| restore_hrs50 | restore_cell.fails, HRS 50 kOhm | 0 | 0 | 1 (ss_cold) | full run | schematic | pending |
+| restore_after_store (own) | restore_cell.fails_after_store | 0 | 0 | 1 (ss_cold) | full run | schematic | pending |
+| restore_hrs30 (stretch) | restore_cell.fails, HRS 30 kOhm | 0 | 1 | 2 (ss_cold) | full run | schematic | missed (stretch) |
+| store_hrs (own) | cycle_checker.hrs_min_kohm | at least 90 kOhm | 85.0 | 77.4 (ss_cold) | full run | schematic | pending |
+| store_lrs (own) | cycle_inverse.lrs_max_kohm | at most 11 kOhm | 10.43 | 10.43 (fs_hot run stopped) | full run | schematic | pending |
+| write_mismatch (own) | cell_write.write_fails | 0 | 0 | 0 (28 of 200 runs stopped) | full run | schematic | pending |
+| reset_hold (own) | cell_write.store_upsets | 0 | 0 | 0 (28 of 200 runs stopped) | full run | schematic | pending |
+| model_hrs | model.hrs_error_pct | at most 15% | - | - | not built | model | pending |
+| sequencer rows | seq_bench, seq_reset, seq_flow | - | - | - | not built | - | pending |
+
+Design-review figures at typical (schematic): VDDA 5.2 mV below VDD at the
+end of restore in cycle_checker and 20.0 mV in restore_cell (R1); bitline
+lift 5.35 mV during restore with the whole column in place (R2); after two
+restores without a store, fails_second 0 and LRS at up to 60.1 kOhm over 40
+seeds with HRS at 50 kOhm (R3); after a store of all 16 words, HRS at least
+85.0 kOhm and LRS at most 10.43 kOhm (R4); HRS drift 0.04% after 10 us with
+VDD up and pwr_en low (R5); one cycle run 24 minutes on one thread (R6).
+The restore, from the same cycle_checker run at typical:
+
+![Restore at typical](doc/restore_typ.png)
+
+The whole list of open items, with reasons, is signoff/pending.
 
 ## Commands
 
