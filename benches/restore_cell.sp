@@ -42,12 +42,15 @@ vres res_in 0 pwl(0 0 {t_on} {vdd} {t_e1+5n} {vdd} {t_e1+5n+edge} 0 {t_off1} 0 {
 * pre_b: precharge only in idle after a restore
 vpre pre_in 0 pwl(0 0 {t_on} {vdd} {t_e1+10n} {vdd} {t_e1+10n+edge} 0 {t_off1-10n} 0 {t_off1-10n+edge} {vdd}
 + {t_e2+10n} {vdd} {t_e2+10n+edge} 0 {t_s0-10n} 0 {t_s0-10n+edge} {vdd} {t_e3+10n} {vdd} {t_e3+10n+edge} 0)
-* store of rows 0 and 1 as the macro stores: the RESET of each row (12 ns),
-* then the SET of each row (25 ns), so that the bitlines fall and rise once
-vswlen swlen_in 0 pwl(0 0 {t_s0} 0 {t_s0+edge} {vdd} {t_s0+88n} {vdd} {t_s0+88n+edge} 0)
-vreset reset_in 0 pwl(0 0 {t_s0} 0 {t_s0+edge} {vdd} {t_s0+12n} {vdd} {t_s0+12n+edge} 0
-+ {t_s0+17n} 0 {t_s0+17n+edge} {vdd} {t_s0+29n} {vdd} {t_s0+29n+edge} 0)
-vset set_in 0 pwl(0 0 {t_s0+33n} 0 {t_s0+33n+edge} {vdd} {t_s0+58n} {vdd} {t_s0+58n+edge} 0
+* store of rows 0 and 1 as the macro's control stores: the RESET of each row
+* (12 ns), then the SET of each row (25 ns); the tie of each phase holds for
+* the whole phase and a row's switch wordline opens only during its pulse, so
+* the bitlines fall and rise once and never float with a row open
+vreset reset_in 0 pwl(0 0 {t_s0} 0 {t_s0+edge} {vdd} {t_s0+30n} {vdd} {t_s0+30n+edge} 0)
+vset set_in 0 pwl(0 0 {t_s0+31n} 0 {t_s0+31n+edge} {vdd} {t_s0+88n} {vdd} {t_s0+88n+edge} 0)
+vswlen swlen_in 0 pwl(0 0 {t_s0} 0 {t_s0+edge} {vdd} {t_s0+12n} {vdd} {t_s0+12n+edge} 0
++ {t_s0+17n} 0 {t_s0+17n+edge} {vdd} {t_s0+29n} {vdd} {t_s0+29n+edge} 0
++ {t_s0+33n} 0 {t_s0+33n+edge} {vdd} {t_s0+58n} {vdd} {t_s0+58n+edge} 0
 + {t_s0+62n} 0 {t_s0+62n+edge} {vdd} {t_s0+87n} {vdd} {t_s0+87n+edge} 0)
 vsel0 sel0_in 0 pwl(0 0 {t_s0-3n} 0 {t_s0-3n+edge} {vdd} {t_s0+14n} {vdd} {t_s0+14n+edge} 0
 + {t_s0+31n} 0 {t_s0+31n+edge} {vdd} {t_s0+59n} {vdd} {t_s0+59n+edge} 0)

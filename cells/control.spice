@@ -133,6 +133,7 @@ xstore     store     pwr_en nv_store restore_b     vdd vss sg13g2_and3_1
 * through the memristors of all unselected cells (design notes). Both pulses
 * high at once drive both latch outputs low, so SET and RESET exclude each
 * other; the ties wait for the precharge to be off
+* _1 drive: each of these gates feeds one or two gates or one output buffer
 xph_set    set_ph    nv_reset reset_ph             vdd vss sg13g2_nor2_1
 xph_reset  reset_ph  nv_set   set_ph               vdd vss sg13g2_nor2_1
 xset_and   set_and   store    set_ph   pre_b       vdd vss sg13g2_and3_1

@@ -56,8 +56,8 @@ The table below gives the seven faults of the first round.
        the opposite data.
      - restore_hrs50 with the column in place; restore_cell prints
        bl_lift_mv. Latest: bitline lift 5.35 mV at typical (nominal);
-       restore_hrs50 met at typ, ff_hot, sf_hot and in the 39 fs_hot seeds
-       that ran through; pending at ss_cold.
+       restore_hrs50 met at typ, ff_hot, sf_hot and fs_hot;
+       pending at ss_cold.
    * - R3
      - high
      - Restore decides in subthreshold, where PMOS mismatch and the LRS
@@ -131,7 +131,8 @@ of each.
        (nominal) and 60.1 kOhm (worst of 40 seeds) against a 50 kOhm HRS.
      - Project row restore_after_store (restore_cell.fails_after_store,
        40 seeds, every corner, HRS 50 kOhm). Latest: fails_after_store 0 in 40 seeds at typ,
-       ff_hot and sf_hot and in the 39 fs_hot seeds that ran through;
+       ff_hot, sf_hot and fs_hot (restore_cell run alone at every corner
+       after its store followed control, design failure notes 1.18);
        pending at ss_cold (up to 1 fail a seed, with the slow ramp).
    * - C2
      - ramp_us counted the header's dead time, so a near step after a long

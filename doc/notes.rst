@@ -224,6 +224,33 @@ on the pending list with their figures, and the fix goes with the header's
 revision for corners (a ramp current that does not hold rhigh at VDD
 against the substrate while off, and the model without the clamp).
 
+1.18 restore_cell stored as the control no longer does
+-------------------------------------------------------
+restore_cell drives its column's row drivers and bitline ties from its own
+sources, since it has no control block. After the fix of 1.15 its store of
+rows 0 and 1 still followed the old control: swlen high for the whole store
+and the ties pulsed, so a row's switches stood open on a floating bitline
+in each gap, the case 1.15 removed from the macro. restore_after_store
+therefore judged a store that the macro no longer makes. The bench now
+holds the RESET tie for the RESET phase and the SET tie for the SET phase,
+and opens swlen only during each row's pulse, as control does. At typical
+with nominal devices the figures did not move (fails_after_store 0, margin
+16.4 mV); the rows at every corner were run again with restore_cell alone
+(section 2).
+
+1.19 Non-discharging bitline falls after the sense enable (seen, not traced)
+----------------------------------------------------------------------------
+A read at typical (the read bench, bit 0 of the word read at 55 ns, with
+sae, bl0, blb0 and q0 written out) shows sae crossing VDD/2 at 56.07 ns with
+bl0 at 0.714 V and blb0 at 1.195 V, a split of 481 mV, so the sense
+amplifier decides after the bitlines have split, and q0 reads correctly.
+Within about 0.15 ns after sae, though, blb0, which should stay at VDD, falls
+to 0.86 V and is still there at 57 ns, the end of the window looked at. The read's figures do not
+depend on it, and the cycle benches read every word back correctly after
+such reads, but a 340 mV dip on the bitline of the
+cell's '1' side costs read-disturb margin. Its cause has not been traced
+yet; it is left open with the sense amplifier's next revision.
+
 2. Run times
 ============
 
@@ -233,13 +260,17 @@ cycle run on one thread, and CI at most 100 minutes, aiming at 30.
 
 - cycle_checker at typical, one thread: 1443 s (24.1 minutes) with a 1 ns
   largest step, 1590 s with 0.5 ns; cycle_inverse 1429 s. Within budget.
-- restore_cell at typical, one sample: about 25 s.
+- restore_cell at typical, one sample: about 25 s; restore_cell alone at
+  the five corners, 40 seeds, HRS at 50 and 30 kOhm (400 runs, 8 cores):
+  about 21 minutes.
 - The full sign-off run ``signoff run signoff/nvsram.toml``: 4684 s
   (78 minutes), of which the rows took 4277 s and the planted fault 406 s.
   Ten cycle runs of about 24 minutes and 1,000 cell-bench samples on eight
   cores set it.
 - CI, ``.ci/run`` on a fresh clone with an empty HOME: 4672 s
   (78 minutes), ending SIGNOFF OPEN with every failure on the pending list.
+  That run was of the commit before the restore_cell change of 1.18; CI has
+  not been run whole since, and restore_cell was run alone instead.
 
 The whole CI run is within the 100-minute budget but well above the aim of
 30 minutes, and this is recorded as a miss of the aim. The cycle runs at five corners are the most of it; the way down

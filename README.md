@@ -50,7 +50,11 @@ Figures on the schematic (no layout is drawn yet), from the benches named in
 the run column. "full run" is `signoff run signoff/nvsram.toml` of 2026-12-25
 at the five corners (typ 1.2 V 25 C; ss_cold 1.08 V -40 C; ff_hot 1.32 V
 125 C; sf_hot and fs_hot 1.08 V 125 C), 40 mismatch seeds where the row asks
-for them (read SNM at 1.08 V at every corner). The worst column is the worst value over
+for them (read SNM at 1.08 V at every corner). "restore_cell sweep" is
+`signoff sim signoff/nvsram.toml restore_cell --corner
+typ,ss_cold,ff_hot,sf_hot,fs_hot --samples 40 --at rhrs=50e3,30e3`, run
+after the bench's store was brought in line with the control block (design
+failure notes, 1.18); the full run before it gave the same worst figures. The worst column is the worst value over
 every corner and seed that ran through.
 
 | row | figure | limit | typ | worst | run | source | state |
@@ -66,9 +70,9 @@ every corner and seed that ran through.
 | store_energy | cycle_checker.store_pj (16 words) | at most 180 pJ | 58.1 | - | full run, typ | schematic | met |
 | supply_ramp | cycle_checker.ramp_us (5% to 95%) | 0.5 to 1.0 us | 0.536 | 0.253 (ff_hot) | full run | schematic | pending |
 | supply_ramp_total (own) | cycle_checker.ramp_total_us | at most 1.2 us | 0.629 | 1.201 (ss_cold) | full run | schematic | pending |
-| restore_hrs50 | restore_cell.fails, HRS 50 kOhm | 0 | 0 | 1 (ss_cold) | full run | schematic | pending |
-| restore_after_store (own) | restore_cell.fails_after_store | 0 | 0 | 1 (ss_cold) | full run | schematic | pending |
-| restore_hrs30 (stretch) | restore_cell.fails, HRS 30 kOhm | 0 | 1 | 2 (ss_cold) | full run | schematic | missed (stretch) |
+| restore_hrs50 | restore_cell.fails, HRS 50 kOhm | 0 | 0 | 1 (ss_cold) | restore_cell sweep | schematic | pending |
+| restore_after_store (own) | restore_cell.fails_after_store | 0 | 0 | 1 (ss_cold) | restore_cell sweep | schematic | pending |
+| restore_hrs30 (stretch) | restore_cell.fails, HRS 30 kOhm | 0 | 1 | 2 (ss_cold) | restore_cell sweep | schematic | missed (stretch) |
 | store_hrs (own) | cycle_checker.hrs_min_kohm | at least 90 kOhm | 85.0 | 77.4 (ss_cold) | full run | schematic | pending |
 | store_lrs (own) | cycle_inverse.lrs_max_kohm | at most 11 kOhm | 10.43 | 10.43 (fs_hot run stopped) | full run | schematic | pending |
 | write_mismatch (own) | cell_write.write_fails | 0 | 0 | 0 (28 of 200 runs stopped) | full run | schematic | pending |
@@ -76,7 +80,8 @@ every corner and seed that ran through.
 | model_hrs | model.hrs_error_pct | at most 15% | - | - | not built | model | pending |
 | sequencer rows | seq_bench, seq_reset, seq_flow | - | - | - | not built | - | pending |
 
-Design-review figures at typical (schematic): VDDA 5.2 mV below VDD at the
+Design-review figures at typical (schematic; cycle_checker at typ, and
+restore_cell at typ with nominal devices): VDDA 5.2 mV below VDD at the
 end of restore in cycle_checker and 20.0 mV in restore_cell (R1); bitline
 lift 5.35 mV during restore with the whole column in place (R2); after two
 restores without a store, fails_second 0 and LRS at up to 60.1 kOhm over 40
