@@ -7,10 +7,11 @@
 .subckt rnv8t_cell bl blb wl swl ml mr vdda vss
 
 * cross-coupled pull-ups
-* 0.8/0.13 (0.104 um2) keeps the restore pair's Vt mismatch near 10 mV and
-* sources the RESET current of an LRS device with about 0.2 V lost
-xpu_q  q  qb vdda vdda sg13_lv_pmos w=0.8u l=0.13u
-xpu_qb qb q  vdda vdda sg13_lv_pmos w=0.8u l=0.13u
+* restore decides in subthreshold on this pair's Vt mismatch: 0.8/0.35
+* (0.28 um2) brings its sigma from 9.6 to about 5.9 mV, where 0.8/0.13 lost
+* 4 of 40 seeds at ss_cold; the longer gate also eases the write
+xpu_q  q  qb vdda vdda sg13_lv_pmos w=0.8u l=0.35u
+xpu_qb qb q  vdda vdda sg13_lv_pmos w=0.8u l=0.35u
 
 * pull-downs
 * twice the access device, for read SNM, and low enough in resistance that
