@@ -2,7 +2,8 @@
 * ============================================================================
 * The cell under test sits on row 0 of a full column, every memristor at LRS.
 * The wordline and wen come from the real control block on the macro's
-* 100 MHz clock. Sequence: write 1, 0, 1, store, write 0, store.
+* 100 MHz clock. Sequence: write 1, 0, 1, store, write 0, store, and a last
+* store whose nv_set rises 1 ns before nv_reset falls.
 
 .include ../devices/rnvm.spice
 .include ../cells/rnv8t_cell.spice
@@ -29,7 +30,8 @@ rsupply supply vdd 0.5
 .param t_s1={t_w1+30n}
 .param t_w4={t_s1+45n}
 .param t_s2={t_w4+10n}
-.param t_end={t_s2+55n}
+.param t_s3={t_s2+45n}
+.param t_end={t_s3+55n}
 
 * cycle k: inputs move at +1 ns, clk high from +5 to +10 ns
 vclk clk_in 0 pwl(0 0
@@ -44,16 +46,19 @@ vd d_in 0 pwl(0 0
 + {t_w1+1n} 0 {t_w1+1n+edge} {vdd} {t_w2+1n} {vdd} {t_w2+1n+edge} 0
 + {t_w3+1n} 0 {t_w3+1n+edge} {vdd} {t_w4+1n} {vdd} {t_w4+1n+edge} 0)
 
-* store of row 0: RESET 12 ns, 2 ns gap, SET 25 ns, 2 ns gap
+* store of row 0: RESET 12 ns, 2 ns gap, SET 25 ns, 2 ns gap; the last
+* store overlaps its pulses by 1 ns
 vstore store_in 0 pwl(0 0
 + {t_s1+1.5n} 0 {t_s1+1.5n+edge} {vdd} {t_s1+42.5n} {vdd} {t_s1+42.5n+edge} 0
-+ {t_s2+1.5n} 0 {t_s2+1.5n+edge} {vdd} {t_s2+42.5n} {vdd} {t_s2+42.5n+edge} 0)
++ {t_s2+1.5n} 0 {t_s2+1.5n+edge} {vdd} {t_s3+42.5n} {vdd} {t_s3+42.5n+edge} 0)
 vreset reset_in 0 pwl(0 0
 + {t_s1+2n} 0 {t_s1+2n+edge} {vdd} {t_s1+14n} {vdd} {t_s1+14n+edge} 0
-+ {t_s2+2n} 0 {t_s2+2n+edge} {vdd} {t_s2+14n} {vdd} {t_s2+14n+edge} 0)
++ {t_s2+2n} 0 {t_s2+2n+edge} {vdd} {t_s2+14n} {vdd} {t_s2+14n+edge} 0
++ {t_s3+2n} 0 {t_s3+2n+edge} {vdd} {t_s3+14n} {vdd} {t_s3+14n+edge} 0)
 vset set_in 0 pwl(0 0
 + {t_s1+16n} 0 {t_s1+16n+edge} {vdd} {t_s1+41n} {vdd} {t_s1+41n+edge} 0
-+ {t_s2+16n} 0 {t_s2+16n+edge} {vdd} {t_s2+41n} {vdd} {t_s2+41n+edge} 0)
++ {t_s2+16n} 0 {t_s2+16n+edge} {vdd} {t_s2+41n} {vdd} {t_s2+41n+edge} 0
++ {t_s3+13n} 0 {t_s3+13n+edge} {vdd} {t_s3+38n} {vdd} {t_s3+38n+edge} 0)
 
 * power and row select
 * the address stays at row 0, so sel0 follows VDD up as the decoder would
@@ -176,7 +181,17 @@ cw_blb blb 0 3.2f
 * ----------------------------------------------------------------------------
 .meas tran held_s1 find par('v(xc0.q)-v(xc0.qb)') at={t_s1+44.5n}
 .meas tran held_s2 find par('v(xc0.q)-v(xc0.qb)') at={t_s2+44.5n}
-.meas tran store_upsets param='(held_s1 > 0.5*vdd ? 0 : 1) + (held_s2 < -0.5*vdd ? 0 : 1)'
+.meas tran held_s3 find par('v(xc0.q)-v(xc0.qb)') at={t_s3+44.5n}
+.meas tran store_upsets param='(held_s1 > 0.5*vdd ? 0 : 1) + (held_s2 < -0.5*vdd ? 0 : 1) + (held_s3 < -0.5*vdd ? 0 : 1)'
+
+* switch open on a bitline that no tie holds, over every store: the switch
+* wordline above 0.3 V with the RESET tie's gate low and the SET tie's high
+.meas tran float_s integ par('u(v(swl0)-0.3)*u(0.5*vdd-v(xbl.reset_g))*u(v(xbl.set_b)-0.5*vdd)') from={t_s1} to={t_end}
+.meas tran float_ns param='float_s*1e9'
+.meas tran bl_overlap find par('max(v(bl),v(blb))') at={t_s3+13.9n}
+.meas tran bl_overlap_mv param='bl_overlap*1e3'
+.meas tran swl_overlap find v(swl0) at={t_s3+13.9n}
+.meas tran swl_overlap_mv param='swl_overlap*1e3'
 
 * '1' node during RESET and '0' node during SET
 .meas tran hold_s1 min v(xc0.q)  from={t_s1+2n}  to={t_s1+14.5n}

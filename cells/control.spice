@@ -126,22 +126,24 @@ xsae_nblock sae     sae_block vss     vss sg13_lv_nmos w=4.0u l=0.13u
 * store: powered, nv_store and no restore
 xstore     store     pwr_en nv_store restore_b     vdd vss sg13g2_and3_1
 
-* store phase: an SR latch set by nv_set and reset by nv_reset chooses the
-* bitline tie, which then holds for the whole phase, gaps between words
-* included; a bitline left floating in a gap was pulled toward the next
-* word's data and swung back at its pulse, and every swing pushed charge
-* through the memristors of all unselected cells (design notes). Both pulses
-* high at once drive both latch outputs low, so SET and RESET exclude each
-* other; the ties wait for the precharge to be off
+* store phase: an SR latch chooses the bitline tie, which then holds for the
+* whole phase, gaps between words included; a bitline left floating in a gap
+* swung with the next word's data and pushed charge through every unselected
+* memristor (design notes). A pulse counts only while the other is low, so
+* overlapping nv_set and nv_reset keep the phase and its tie as they were
 * _1 drive: each of these gates feeds one or two gates or one output buffer
-xph_set    set_ph    nv_reset reset_ph             vdd vss sg13g2_nor2_1
-xph_reset  reset_ph  nv_set   set_ph               vdd vss sg13g2_nor2_1
+xset_req   set_req   nv_reset nv_set               vdd vss sg13g2_nor2b_1
+xreset_req reset_req nv_set   nv_reset             vdd vss sg13g2_nor2b_1
+xph_set    set_ph    reset_req reset_ph            vdd vss sg13g2_nor2_1
+xph_reset  reset_ph  set_req  set_ph               vdd vss sg13g2_nor2_1
 xset_and   set_and   store    set_ph   pre_b       vdd vss sg13g2_and3_1
 xreset_and reset_and store    reset_ph pre_b       vdd vss sg13g2_and3_1
 
-* the switch wordline of the addressed word opens only during a pulse, on a
-* bitline already held by its tie
-xpulse     pulse     nv_set   nv_reset             vdd vss sg13g2_or2_1
+* the switch wordline of the addressed word opens only while its own pulse
+* is alone and the buffered tie of that phase already holds the bitlines; it
+* closes as the pulse ends or the other pulse arrives, before the tie lets go
+xpulse_b   pulse_b   set_req  set_en   reset_req reset_en vdd vss sg13g2_a22oi_1
+xpulse     pulse     pulse_b                      vdd vss sg13g2_inv_1
 xswlen_and swlen_and store    pulse    pre_b       vdd vss sg13g2_and3_1
 
 * RESTORE tie while unpowered or restoring, once the precharge is off
