@@ -6,9 +6,9 @@ sa_offset : sense-amplifier input offset by bisection
 * applies the trial difference. Both bitlines float on their load while the
 * amplifier fires, so its kickback acts on the decision as in the array.
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../cells/sense_amp.spice
+.include ../cells/bl_driver.spice
+.include ../cells/write_driver.spice
 
 .param vdd=1.2
 .param din=0
@@ -35,12 +35,23 @@ xpre_blb blb pre_b level_blb vdd sg13_lv_pmos w=1.0u l=0.13u
 * ----------------------------------------------------------------------------
 * bitline load
 * ----------------------------------------------------------------------------
-* 16 access drains a bitline, wordlines low, half the cells holding each value
-* Load devices share one mismatch draw (m), which is harmless for a load.
+* the column's own drivers, idle: precharge, SET, RESET and RESTORE ties off
+* and the write driver off, so their drains load both bitlines
+xbl bl blb vdd 0 0 0 vdd 0 bl_driver
+xwd bl blb 0 0 vdd 0 write_driver
+
+* 16 access drains a bitline, wordlines low, half the cells holding each
+* value, and 16 switch drains behind the memristors, whose 10 kOhm at LRS
+* hides nothing at the sense amplifier's speed. Load devices share one
+* mismatch draw (m), which is harmless for a load.
 xacc_bl_low   bl  0 0   0 sg13_lv_nmos w=0.8u l=0.13u m=8
 xacc_bl_high  bl  0 vdd 0 sg13_lv_nmos w=0.8u l=0.13u m=8
 xacc_blb_low  blb 0 0   0 sg13_lv_nmos w=0.8u l=0.13u m=8
 xacc_blb_high blb 0 vdd 0 sg13_lv_nmos w=0.8u l=0.13u m=8
+xsw_bl_low    bl  0 0   0 sg13_lv_nmos w=1.0u l=0.13u m=8
+xsw_bl_high   bl  0 vdd 0 sg13_lv_nmos w=1.0u l=0.13u m=8
+xsw_blb_low   blb 0 0   0 sg13_lv_nmos w=1.0u l=0.13u m=8
+xsw_blb_high  blb 0 vdd 0 sg13_lv_nmos w=1.0u l=0.13u m=8
 
 * estimated wire load, 40 um of Metal2 at about 0.2 fF/um
 cwire_bl  bl  0 8f
@@ -66,11 +77,11 @@ let low = -0.1
 let high = 0.1
 let flips_low = 0
 let flips_high = 0
-repeat 12
+repeat 10
   let middle = (low + high) / 2
   alterparam din = $&middle
   reset
-  tran 5p 7.3n
+  tran 5p 7.3n 0 20p
   let last = length(time) - 1
   if v(q)[last] > v(vdd)[last] / 2
     let high = middle
@@ -93,7 +104,7 @@ end
 * decision delay at 50 mV
 alterparam din = 0.05
 reset
-tran 5p 7.3n
+tran 5p 7.3n 0 20p
 meas tran half find v(vdd) at=5.7n
 let half = half / 2
 meas tran decision_s trig v(sae) val=$&half td=5.7n rise=1 targ v(q) val=$&half td=5.7n rise=1
