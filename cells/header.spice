@@ -27,8 +27,8 @@ xsw vdda gate vdd vdd sg13_lv_pmos w=800u l=0.13u ng=160
 * gate at VDD while pwr_en is low, also while VDD powers up
 xoff gate pwr_en vdd vdd sg13_lv_pmos w=2.0u l=0.13u
 
-* Miller capacitor, dominant pole of the loop
-xmiller gate vdda cap_cmim w=20e-6 l=20e-6   ; 0.6 pF
+* Miller capacitor (0.6 pF), dominant pole of the loop
+xmiller gate vdda cap_cmim w=20e-6 l=20e-6
 
 * VDDA held at VSS while the gate is above the switch's threshold
 * The gate drives it, not pwr_b, so that VDDA stays held while the gate falls
