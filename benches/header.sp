@@ -54,3 +54,5 @@ xload_c vdda 0 cap_cmim w=26.85e-6 l=26.85e-6
 .meas tran drop find par('v(vdd)-v(vdda)') at={t_off-10n}
 .meas tran drop_mv param='drop*1e3'
 .meas tran off_v find v(vdda) at={t_off+100n}
+.meas tran t_discharged when v(vdda)={0.05*vdd} fall=1 from={t_off}
+.meas tran discharge_ns param='(t_discharged-t_off)*1e9'

@@ -251,6 +251,57 @@ such reads, but a 340 mV dip on the bitline of the
 cell's '1' side costs read-disturb margin. Its cause has not been traced
 yet; it is left open with the sense amplifier's next revision.
 
+1.20 Header ramp spread 3.6 to 1 over the corners
+--------------------------------------------------
+The Miller-ramped header took 0.253 us from 5% to 95% of VDD at ff_hot,
+and at ss_cold under restore_cell's 5.8 mA load VDDA was only 70% of VDD
+when the restore ended. The gate was pulled down by (VDD - Vsg) over an
+rhigh resistor into the Miller capacitor, so the slope moved with VDD, the
+PMOS threshold, the rhigh sheet (25% at the resistor corners, -2300 ppm/K)
+and the load, which sets the plateau's Vsg. The header now follows a
+reference ramp. A Thevenin source of 3/8 of VDD built from rppd charges a
+4.1 pF MIM with a time constant of 0.64 us, and an amplifier on the
+switch's gate holds a quarter of VDDA on it, so VDDA passes 95% of VDD at
+0.63 of the reference's end value. The ramp follows only the rppd and MIM
+product (each 10% at its corners, rppd 170 ppm/K). At the five corners
+and HRS 50 and 85 kOhm (header bench, schematic) the ramp takes 0.570 to
+0.791 us and VDDA reaches 95% of VDD 0.617 to 0.972 us after pwr_en.
+restore_cell with nominal devices gives 0.662 us (0.782 us in total) at
+typical and 0.785 us (0.965 us) at ss_cold.
+
+1.21 Amplifier could not drive the switch's gate up
+----------------------------------------------------
+The first amplifier of 1.20 was a five-transistor stage with its PMOS pair
+feeding the gate. Its output could rise no higher than the pair's tail,
+about 0.75 V at typical, while the switch holds VDDA near 0.6 V with its
+gate above 0.7 V, so VDDA ran 0.5 V ahead of the reference just after
+pwr_en. While pwr_en was low the pair also conducted from the gate through
+the mirror's diode, holding the gate 87 mV below VDD with tens of
+microamperes of standing current. The pair now drives the gate through
+NMOS and PMOS mirrors, which swing from rail to rail and have no path from
+the gate to VSS while the bias is off.
+
+1.22 Amplifier offset saturated the loop at no load
+----------------------------------------------------
+The loop bench found no unity-gain crossing at ff_hot and sf_hot with VDDA
+held at 0.95 of VDD and no load. The output mirrors, at 1 um length, saw
+their drains at the gate (about 0.85 V) and their diodes near 0.45 V, and
+the difference in channel-length modulation set VDDA about 50 mV high, so
+the switch was fully on and the loop saturated. The mirrors are now 2 um
+long, and the phase margin is 85 to 88 degrees at every corner and point.
+
+1.23 VDDA undershoot and rhigh of 1.16 and 1.17 removed
+--------------------------------------------------------
+The undershoot of 1.16 came from the gate's fall through the Miller
+capacitor into a VDDA that the discharge device had just released. VDDA
+is now held at VSS by an NMOS driven from the switch's own gate, which
+releases it only as the gate falls through the switch's threshold and also
+discharges VDDA after pwr_en falls (within 11 ns at every corner). The
+header bench finds VDDA no lower than -1.3 mV at turn-on at every corner
+and load. The header holds no rhigh resistor, so the second cause of the
+timestep failures in 1.17 is gone from it. cell_write and the cycle benches
+have not been rerun at the corners with this header.
+
 2. Run times
 ============
 
