@@ -273,9 +273,9 @@ typical and 0.785 us (0.965 us) at ss_cold.
 ----------------------------------------------------
 The first amplifier of 1.20 was a five-transistor stage with its PMOS pair
 feeding the gate. Its output could rise no higher than the pair's tail,
-about 0.75 V at typical, while the switch holds VDDA near 0.6 V with its
-gate above 0.7 V, so VDDA ran 0.5 V ahead of the reference just after
-pwr_en. While pwr_en was low the pair also conducted from the gate through
+about 0.75 V at typical, while the switch needs its gate between 0.7 and
+0.9 V through the ramp, so VDDA ran 0.5 V ahead of the reference just
+after pwr_en. While pwr_en was low the pair also conducted from the gate through
 the mirror's diode, holding the gate 87 mV below VDD with tens of
 microamperes of standing current. The pair now drives the gate through
 NMOS and PMOS mirrors, which swing from rail to rail and have no path from
