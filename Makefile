@@ -8,11 +8,27 @@ CYCLE_OUT := build/cycle
 CYCLE_RUN := $(CYCLE_OUT)/spec/cycle_checker/typ
 CELL := xdut.xarray.xt0_0
 
-.PHONY: all netlists cycle test pytest signoff clean
+.PHONY: all tools netlists cycle crossings test pytest signoff clean
 
-all: build/rnvm.osdi
+all: tools build/rnvm.osdi
 
-build/rnvm.osdi: devices/rnvm.va
+# ----------------------------------------------------------------------------
+# set-up
+# ----------------------------------------------------------------------------
+# every tool is checked before any long run starts
+TOOLS := ngspice openvaf signoff patch
+
+tools: build/requirements.stamp
+	@for tool in $(TOOLS); do \
+		command -v $$tool >/dev/null || { echo "missing tool: $$tool (see README, Tools)" >&2; exit 1; }; \
+	done
+
+build/requirements.stamp: requirements.txt
+	@command -v $(PYTHON) >/dev/null || { echo "missing tool: $(PYTHON)" >&2; exit 1; }
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@mkdir -p build && touch $@
+
+build/rnvm.osdi: devices/rnvm.va | tools
 	mkdir -p build
 	openvaf devices/rnvm.va -o $@
 
@@ -32,6 +48,11 @@ cycle: all
 		--vdda "v(xdut.vdda)" \
 		--q1 "v($(CELL).xc0_1.q)" --qb1 "v($(CELL).xc0_1.qb)" \
 		--q0 "v($(CELL).xc0_0.q)" --qb0 "v($(CELL).xc0_0.qb)" --bitline "v(xdut.bl0)"
+
+# each block's shortest bench once at the crossings, outside CI; the
+# results are recorded in doc/notes.rst
+crossings: all
+	$(SIGNOFF) run crossings/crossings.toml --out build/crossings
 
 pytest: all
 	$(PYTHON) -m pytest -q tests

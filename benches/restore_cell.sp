@@ -75,23 +75,24 @@ vzero zero 0 0
 * ----------------------------------------------------------------------------
 * first restore: the decision
 * ----------------------------------------------------------------------------
-* The split is read when the two nodes of a cell together first reach 40 mV,
-* before the latch regenerates: it is the cell's imbalance on a scale that is
-* the same at every corner (40 mV for a perfect restore, 0 for a balanced
-* latch, negative for a wrong one), whatever VDDA the latch decides at.
-.meas tran split1 find par('v(xc0.q)-v(xc0.qb)') when par('v(xc0.q)+v(xc0.qb)')=0.04 rise=1 from={t_p1}
-.meas tran split0 find par('v(xc1.qb)-v(xc1.q)') when par('v(xc1.q)+v(xc1.qb)')=0.04 rise=1 from={t_p1}
+* The split is read when the two nodes of a cell together first reach
+* 100 mV, where the latch has taken its side: it is the cell's decision on a
+* scale that is the same at every corner (100 mV for a clean restore, near 0
+* for a marginal one, negative for a wrong one), whatever VDDA the latch
+* decides at. At 40 mV a cell can still lead the right way and then lose.
+.meas tran split1 find par('v(xc0.q)-v(xc0.qb)') when par('v(xc0.q)+v(xc0.qb)')=0.1 rise=1 from={t_p1}
+.meas tran split0 find par('v(xc1.qb)-v(xc1.q)') when par('v(xc1.q)+v(xc1.qb)')=0.1 rise=1 from={t_p1}
 .meas tran margin_mv param='min(split1,split0)*1e3'
-.meas tran t_dec1 when par('v(xc0.q)+v(xc0.qb)')=0.04 rise=1 from={t_p1}
-.meas tran t_dec0 when par('v(xc1.q)+v(xc1.qb)')=0.04 rise=1 from={t_p1}
-.meas tran vdda_decision find v(vdda) when par('v(xc1.q)+v(xc1.qb)')=0.04 rise=1 from={t_p1}
+.meas tran t_dec1 when par('v(xc0.q)+v(xc0.qb)')=0.1 rise=1 from={t_p1}
+.meas tran t_dec0 when par('v(xc1.q)+v(xc1.qb)')=0.1 rise=1 from={t_p1}
+.meas tran vdda_decision find v(vdda) when par('v(xc1.q)+v(xc1.qb)')=0.1 rise=1 from={t_p1}
 .meas tran vdda_decision_v param='vdda_decision'
 
 * state of each cell's memristors at its decision, as resistance
-.meas tran x_lrs1_dec find v(xm0r.s) when par('v(xc0.q)+v(xc0.qb)')=0.04 rise=1 from={t_p1}
-.meas tran x_hrs1_dec find v(xm0l.s) when par('v(xc0.q)+v(xc0.qb)')=0.04 rise=1 from={t_p1}
-.meas tran x_lrs0_dec find v(xm1l.s) when par('v(xc1.q)+v(xc1.qb)')=0.04 rise=1 from={t_p1}
-.meas tran x_hrs0_dec find v(xm1r.s) when par('v(xc1.q)+v(xc1.qb)')=0.04 rise=1 from={t_p1}
+.meas tran x_lrs1_dec find v(xm0r.s) when par('v(xc0.q)+v(xc0.qb)')=0.1 rise=1 from={t_p1}
+.meas tran x_hrs1_dec find v(xm0l.s) when par('v(xc0.q)+v(xc0.qb)')=0.1 rise=1 from={t_p1}
+.meas tran x_lrs0_dec find v(xm1l.s) when par('v(xc1.q)+v(xc1.qb)')=0.1 rise=1 from={t_p1}
+.meas tran x_hrs0_dec find v(xm1r.s) when par('v(xc1.q)+v(xc1.qb)')=0.1 rise=1 from={t_p1}
 .meas tran lrs_decision_kohm param='100-90*min(x_lrs1_dec,x_lrs0_dec)'
 .meas tran ratio_decision param='min((100-90*x_hrs1_dec)/(100-90*x_lrs1_dec),(100-90*x_hrs0_dec)/(100-90*x_lrs0_dec))'
 
