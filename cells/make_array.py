@@ -12,10 +12,8 @@ TILE = 4
 TILES = 4
 BITS = TILE * TILES
 
-# estimated wire loads, from a cell pitch of 3.0 um (row) by 2.4 um (column)
-# and about 0.2 fF/um of routing
-BITLINE_FF_PER_CELL = 0.5
-WORDLINE_FF_PER_CELL = 0.6
+# estimated wire load between tiles; the tile is drawn and carries its own
+# wiring only in its extracted netlist
 BETWEEN_TILES_FF = 0.4
 
 
@@ -38,13 +36,6 @@ def tile():
         for column in range(TILE):
             index = row * TILE + column
             lines.append(f"xc{row}_{column} bl{column} blb{column} wl{row} swl{row} ml{index} mr{index} vdda vss rnv8t_cell")
-    lines += ["", "* estimated wire loads"]
-    for column in range(TILE):
-        for line in (f"bl{column}", f"blb{column}"):
-            lines.append(f"cw_{line} {line} vss {BITLINE_FF_PER_CELL * TILE:g}f")
-    for row in range(TILE):
-        for line in (f"wl{row}", f"swl{row}"):
-            lines.append(f"cw_{line} {line} vss {WORDLINE_FF_PER_CELL * TILE:g}f")
     lines += ["", ".ends rnv8t_tile", ""]
     return lines
 
