@@ -2,19 +2,30 @@
 # Makefile : build, main power-cycle run and tests
 # ============================================================================
 PYTHON  ?= python3
+# KLayout's Python module lives in the EDA install's interpreter
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CYCLE_OUT := build/cycle
 CYCLE_RUN := $(CYCLE_OUT)/spec/cycle_checker/typ
 CELL := xdut.xarray.xt0_0
 
-.PHONY: all netlists cycle test pytest signoff clean
+.PHONY: all netlists layout layout-png cycle test pytest signoff clean
 
-all: build/rnvm.osdi
+all: build/rnvm.osdi layout
 
 build/rnvm.osdi: devices/rnvm.va
 	mkdir -p build
 	openvaf devices/rnvm.va -o $@
+
+# drawn tile, and its picture for the docs
+layout: build/layout/rnv8t_tile.gds
+
+build/layout/rnv8t_tile.gds: layout/rnv8t_tile.py
+	$(PYTHON_EXE) layout/rnv8t_tile.py $@
+
+layout-png:
+	$(PYTHON_EXE) layout/rnv8t_tile.py build/layout/rnv8t_tile.gds --png doc/tile_layout.png
 
 # generated netlists and benches, checked against the committed ones by pytest
 netlists:

@@ -368,8 +368,15 @@ def write_png(layout, top, path):
     view.load_layer_props(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
     view.active_cellview().cell = top
     view.max_hier()
+    caption = lay.Annotation()
+    caption.p1 = db.DPoint(-TIE_WIDTH, -0.8)
+    caption.p2 = db.DPoint(TILE * WIDTH, -0.8)
+    caption.style = lay.Annotation.StyleLine
+    caption.fmt = (f"rnv8t_tile, drawn layout from layout/rnv8t_tile.py: "
+                   f"{TILE * WIDTH + TIE_WIDTH:.2f} x {TILE * HEIGHT:.2f} um")
+    view.insert_annotation(caption)
     view.zoom_fit()
-    view.save_image(str(path), 900, 1250)
+    view.save_image(str(path), 760, 1060)
 
 
 def main():
