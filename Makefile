@@ -2,15 +2,17 @@
 # Makefile : build, main power-cycle run and tests
 # ============================================================================
 PYTHON  ?= python3
+# KLayout's Python module lives in the EDA install's interpreter
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CYCLE_OUT := build/cycle
 CYCLE_RUN := $(CYCLE_OUT)/spec/cycle_checker/typ
 CELL := xdut.xarray.xt0_0
 
-.PHONY: all tools netlists cycle crossings test pytest signoff clean
+.PHONY: all tools netlists layout layout-png cycle crossings test pytest signoff clean
 
-all: tools build/rnvm.osdi
+all: tools build/rnvm.osdi layout
 
 # ----------------------------------------------------------------------------
 # set-up
@@ -22,6 +24,7 @@ tools: build/requirements.stamp
 	@for tool in $(TOOLS); do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool (see README, Tools)" >&2; exit 1; }; \
 	done
+	@$(PYTHON_EXE) -c "import klayout.db" 2>/dev/null || { echo "missing tool: KLayout's Python module under $(PYTHON_EXE)" >&2; exit 1; }
 
 build/requirements.stamp: requirements.txt
 	@command -v $(PYTHON) >/dev/null || { echo "missing tool: $(PYTHON)" >&2; exit 1; }
@@ -31,6 +34,15 @@ build/requirements.stamp: requirements.txt
 build/rnvm.osdi: devices/rnvm.va | tools
 	mkdir -p build
 	openvaf devices/rnvm.va -o $@
+
+# drawn tile, and its picture for the docs
+layout: build/layout/rnv8t_tile.gds
+
+build/layout/rnv8t_tile.gds: layout/rnv8t_tile.py | tools
+	$(PYTHON_EXE) layout/rnv8t_tile.py $@
+
+layout-png:
+	$(PYTHON_EXE) layout/rnv8t_tile.py build/layout/rnv8t_tile.gds --png doc/tile_layout.png
 
 # generated netlists and benches, checked against the committed ones by pytest
 netlists:
