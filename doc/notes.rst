@@ -302,6 +302,72 @@ and load. The header holds no rhigh resistor, so the second cause of the
 timestep failures in 1.17 is gone from it. cell_write and the cycle benches
 have not been rerun at the corners with this header.
 
+1.24 restore_cell judged restores it had not resolved
+--------------------------------------------------------
+restore_cell stepped at most 20 ns outside its restores and inside them,
+read its margin at VDDA = 0.4 V, where at ss_cold the latch had not yet
+moved (0.1 to 0.4 mV for cells that restored), and counted a fail by
+comparing q with VDD/2 after a measure of t95 that the slow ramp never
+reached, which voided all 40 ss_cold runs. Three changes were made. Every
+step from a restore's switch-wordline rise to its end is now at most 1 ns,
+and halving it (0.5 ns) at ss_cold moved no pass or fail in 80 runs
+(40 seeds at HRS 50 and 30 kOhm) and no margin by more than 0.09 mV. A
+fail is read from the resolved latch: the right node must lead the wrong
+one by half of VDDA at the end of the restore. The margin is the split of
+a cell's nodes at the moment their sum first reaches 100 mV, which is the
+same measure at every corner. At 40 mV a cell can still lead the right way
+and then lose (seed 15 at ss_cold, HRS 30 kOhm: +3.5 mV at a 40 mV sum,
+-38 mV at 100 mV, restored wrong). With 100 mV, the least margin of the 40
+ss_cold seeds marks the one seed that fails at HRS 30 kOhm. t95 and the
+ramp figures that rest on it may fail without voiding the restore figures,
+and fail their own rows (restore_ramp, restore_ramp_total).
+
+1.25 restore_cell cost 53 s a run with 1 ns steps
+--------------------------------------------------
+With 1 ns steps the 14 us bench took 53 s at typical on one thread; its
+400 runs (five corners, 40 seeds, HRS 50 and 30 kOhm) would have cost
+350 core-minutes of CI alone. Most of the steps fell in the 10 us hold
+with VDD up and pwr_en low, and in the second restore without a store.
+The hold and the second restore now form their own bench, restore_hold,
+run once a corner with nominal devices; restore_cell keeps the first
+restore, a store of rows 0 and 1, power-off and the restore after the
+store. The 14 row drivers of the idle rows became one driver on their 14
+switch gates, fewer than a real row's 16 gates and wire, so the edge is
+no slower than in the macro. A run now takes 12 s at typical.
+
+1.26 Overlapping store pulses opened a switch on a floating bitline
+--------------------------------------------------------------------
+cell_write's third store raises nv_set 1 ns before nv_reset falls. With
+the first store logic both pulses high drove both phase latches low, so
+neither tie held the bitlines, while swlen (store and either pulse) kept
+the switch wordline up: the switch stood open on a floating bitline for
+1.08 ns at typical (float_ns, cell_write run with the old control). A
+pulse now counts only while the other is low (nor2b gates ahead of the
+phase latch), so an overlap keeps the phase and its tie as they were, and
+swlen opens only while a lone pulse's buffered tie holds. float_ns is 0
+and the row store_interlock holds it at every corner over 40 seeds.
+
+1.27 sa_offset lacked the column's drains and cost 15 s a run
+--------------------------------------------------------------
+The offset bench named the kit by an absolute path and loaded its
+bitlines with access drains only. It now takes the kit from signoff and
+carries the column's idle bl_driver, write_driver and 16 switch drains on
+each bitline. Its bisection took 12 transients with a 5 ps largest step,
+15 s a run; with 10 steps (0.2 mV resolution) and a 20 ps largest step a
+run takes about 5 s, and four seeds at typical moved by at most 0.15 mV
+against the 5 ps step.
+
+1.28 cell_write cost 29 s a run
+--------------------------------
+cell_write spent most of its time in the writes and stores with reltol
+1e-4, about 2 ms a Newton iteration over the control block, its replica
+column and the cell's column. With reltol 1e-3 a run takes 13 s at
+typical; write_fails stays 0, flip_ps moves by 2 ps, the '1' node's least
+level in RESET by 3 mV and hrs_min_kohm by 1.5% (one nominal run each way).
+VDDA now comes from VDD through the header's 4 Ohm
+on-resistance, since the header's ramp is judged in its own bench and in
+restore_cell.
+
 2. Run times
 ============
 
