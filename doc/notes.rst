@@ -238,18 +238,41 @@ with nominal devices the figures did not move (fails_after_store 0, margin
 16.4 mV); the rows at every corner were run again with restore_cell alone
 (section 2).
 
-1.19 Non-discharging bitline falls after the sense enable (seen, not traced)
-----------------------------------------------------------------------------
-A read at typical (the read bench, bit 0 of the word read at 55 ns, with
-sae, bl0, blb0 and q0 written out) shows sae crossing VDD/2 at 56.07 ns with
-bl0 at 0.714 V and blb0 at 1.195 V, a split of 481 mV, so the sense
-amplifier decides after the bitlines have split, and q0 reads correctly.
-Within about 0.15 ns after sae, though, blb0, which should stay at VDD, falls
-to 0.86 V and is still there at 57 ns, the end of the window looked at. The read's figures do not
-depend on it, and the cycle benches read every word back correctly after
-such reads, but a 340 mV dip on the bitline of the
-cell's '1' side costs read-disturb margin. Its cause has not been traced
-yet; it is left open with the sense amplifier's next revision.
+1.19 Non-discharging bitline falls after the sense enable
+----------------------------------------------------------
+A read at typical (the read bench, bit 0 of the word read at 55 ns) shows
+sae crossing VDD/2 with the bitlines split by about 0.5 V, and then blb0,
+which should stay at VDD, falling to 0.83 V about 1.2 ns later. The cause
+is the sense amplifier's input pair (8.0/0.5 um, about 34 fF of gate each):
+as sae pulls the tail down, the pair's channels form and draw their charge
+from the floating bitlines, about 16 fC against some 50 fF of bitline. The
+dip does not reach the cell. A copy of the read bench with four more
+measures on that bit (its '1' node on blb0) gave, over 55 to 60 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - blb0 least (V)
+     - '1' node least (V)
+     - '0' node most (mV)
+   * - typ, 1.20 V
+     - 0.828
+     - 1.191
+     - 100
+   * - ss_cold, 1.08 V
+     - 0.789
+     - 1.075
+     - 71
+   * - ff_hot, 1.32 V
+     - 0.864
+     - 1.296
+     - 145
+
+The '1' node droops by 5 mV at ss_cold and 24 mV at ff_hot, because the
+access device sees only the dipped bitline on its source and the pull-up
+holds the node; the '0' node's read bump is larger and is what the read
+SNM row covers. The dip is therefore left as it is.
 
 1.20 Header ramp spread 3.6 to 1 over the corners
 --------------------------------------------------
