@@ -27,15 +27,41 @@ def names(stem, count):
     return [f"{stem}{index}" for index in range(count)]
 
 
+def cell_devices():
+    """The bit cell's ports and device lines, read from its own netlist."""
+    ports, devices, inside = None, [], False
+    for line in (HERE / "rnv8t_cell.spice").read_text().splitlines():
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0] == ".subckt" and words[1] == "rnv8t_cell":
+            ports, inside = words[2:], True
+        elif words[0] == ".ends":
+            inside = False
+        elif inside:
+            devices.append(words)
+    if not ports or not devices:
+        raise ValueError("no rnv8t_cell subcircuit in rnv8t_cell.spice")
+    return ports, devices
+
+
 def tile():
     ports = (names("bl", TILE) + names("blb", TILE) + names("wl", TILE) + names("swl", TILE)
              + names("ml", TILE * TILE) + names("mr", TILE * TILE) + ["vdda", "vss"])
+    cell_ports, devices = cell_devices()
     lines = banner("rnv8t_tile.spice", "4 x 4 Rnv8T cells, memristor pins out")
-    lines += [".subckt rnv8t_tile " + " ".join(ports), "", "* cells, ml/mr index row * 4 + column"]
+    lines += ["* The cells are flattened from rnv8t_cell.spice, so that this netlist and the",
+              "* extracted one name a cell's latch nodes alike (xc<row>_<column>_q).",
+              ".subckt rnv8t_tile " + " ".join(ports), "", "* cells, ml/mr index row * 4 + column"]
     for row in range(TILE):
         for column in range(TILE):
             index = row * TILE + column
-            lines.append(f"xc{row}_{column} bl{column} blb{column} wl{row} swl{row} ml{index} mr{index} vdda vss rnv8t_cell")
+            tag = f"xc{row}_{column}"
+            nets = dict(zip(cell_ports, [f"bl{column}", f"blb{column}", f"wl{row}", f"swl{row}",
+                                         f"ml{index}", f"mr{index}", "vdda", "vss"]))
+            for words in devices:
+                terminals = [nets.get(node, f"{tag}_{node}") for node in words[1:5]]
+                lines.append(" ".join([f"{tag}_{words[0][1:]}"] + terminals + words[5:]))
     lines += ["", ".ends rnv8t_tile", ""]
     return lines
 
