@@ -58,8 +58,8 @@ cycle: all
 	$(PYTHON) -m nvsram.plot_restore $(CYCLE_RUN)/restore.txt doc/restore_typ.png \
 		--run "cycle_checker, typ, schematic" --from-ns 1650 --to-ns 2900 \
 		--vdda "v(xdut.vdda)" \
-		--q1 "v($(CELL).xc0_1.q)" --qb1 "v($(CELL).xc0_1.qb)" \
-		--q0 "v($(CELL).xc0_0.q)" --qb0 "v($(CELL).xc0_0.qb)" --bitline "v(xdut.bl0)"
+		--q1 "v($(CELL).xc0_1_q)" --qb1 "v($(CELL).xc0_1_qb)" \
+		--q0 "v($(CELL).xc0_0_q)" --qb0 "v($(CELL).xc0_0_qb)" --bitline "v(xdut.bl0)"
 
 # each block's shortest bench once at the crossings, outside CI; the
 # results are recorded in doc/notes.rst
