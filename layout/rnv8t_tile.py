@@ -31,6 +31,7 @@ CONT_SPACE = 0.18       # Cnt.b
 CONT_GATE = 0.11        # Cnt.f
 ACT_CONT = 0.07         # Cnt.c
 ACT_SPACE = 0.21        # Act.b
+ACT_EXT = 0.25          # Act.c (0.23) with a margin
 POLY_CONT = 0.07        # Cnt.d
 CONT_POLY_ACT = 0.14    # Cnt.e
 POLY_SPACE = 0.18       # Gat.b
@@ -41,19 +42,21 @@ NWELL_N = 0.31          # NW.d
 NWELL_TIE = 0.24        # NW.e
 PSD_GATE = 0.30         # pSD.i
 M1_SPACE = 0.18         # M1.b
-M1_END = 0.05           # M1.c1
+M1_END = 0.05           # M1.c1, V1.c1
 VIA = 0.19              # V1.a, Vn.a
+VIA_SIDE = 0.01         # V1.c
 MX_SPACE = 0.21         # M2.b, M3.b
+MX_PAD = 0.38           # M2.d: 0.144 um2
 WIDE_SPACE = 0.24       # M3.e beside a line wider than 0.39 um
 
 # ----------------------------------------------------------------------------
-# supply rails (Metal3)
+# lines and rails
 # ----------------------------------------------------------------------------
 # A restore draws VDDA into every cell of a row at once, so both rails are
 # drawn far wider than the wordlines; VDDA is shared by the two rows that
 # share an NWell and spans both.
-VSS_RAIL = 1.30
-VDDA_RAIL = 2.60
+VSS_RAIL = 1.10
+VDDA_RAIL = 1.90
 LINE = 0.30             # wl and swl on Metal3
 BITLINE = 0.24          # Metal2
 STRAP = 0.30            # Metal2 supply straps in the tie column
@@ -96,12 +99,12 @@ class Drawing:
             self.box("cont", x0, y, x0 + CONT, y + CONT)
         return start, start + span
 
-    def via_stack(self, xc, yc, top, pad=True):
+    def via_stack(self, xc, yc, top, pad=(MX_PAD, MX_PAD)):
         """Via1 (and Via2 when top is metal3) centred at xc, yc, on a Metal2 pad."""
         half = VIA / 2
         self.box("via1", xc - half, yc - half, xc + half, yc + half)
         if pad:
-            self.box("metal2", xc - 0.19, yc - 0.19, xc + 0.19, yc + 0.19)
+            self.box("metal2", xc - pad[0] / 2, yc - pad[1] / 2, xc + pad[0] / 2, yc + pad[1] / 2)
         if top == "metal3":
             self.box("via2", xc - half, yc - half, xc + half, yc + half)
 
@@ -115,93 +118,106 @@ class Drawing:
 # ----------------------------------------------------------------------------
 # cell geometry
 # ----------------------------------------------------------------------------
-# Three rows of diffusion, current along x and every gate vertical: the
-# switch pair at the bottom, access and pull-down pairs in the middle, the
-# pull-up pair in the NWell at the top. Each half is the mirror of the other.
+# Every gate of the latch is vertical. Each half holds an access strip at
+# the cell's outer edge, crossed by the horizontal wordline poly, with the
+# bitline contact on the row boundary shared with the mirrored row; above
+# it the switch sits in line on the same diffusion, and the q diffusion runs
+# on into the pull-down, whose source is the VSS contact shared by both
+# halves at the centre. The pull-ups lie in the NWell that the mirrored row
+# above shares. One half is the mirror of the other.
 
 # columns of the left half
-X_ACT = ACT_SPACE / 2
-C_BL = X_ACT + ACT_CONT
-G_WL = C_BL + CONT + CONT_GATE
-# the pull-down diffusion starts POLY_ACT right of the access gate's end cap
-X_PD = G_WL + PG_L + POLY_ACT
-C_Q = X_PD + ACT_CONT
-G_PD = C_Q + CONT + CONT_GATE
-G_PU = G_PD + PD_L / 2 - PU_L / 2
+X_ACT = ACT_SPACE / 2                   # outer edge of the access strip
+C_OUT = X_ACT + ACT_CONT                # bitline and ml contacts
+G_SW = C_OUT + CONT + CONT_GATE
+C_Q = G_SW + SW_L + CONT_GATE
+X_QSIDE = G_SW + SW_L + POLY_ACT        # q diffusion beside the switch gate's end cap
+STRIP_RIGHT = X_ACT + PG_W
+# the pull-down gate's end cap passes the access strip's corner
+G_PD = max(C_Q + CONT + CONT_GATE, STRIP_RIGHT + POLY_ACT)
+C_MID = G_PD + PD_L + CONT_GATE         # VSS and VDDA contacts
+G_PU = G_PD + PD_L - PU_L
 C_QP = G_PU - CONT_GATE - CONT
 X_P = C_QP - ACT_CONT
 
-# cross-coupling contacts on the gates, right of the q column
-GL_M1 = C_Q + CONT + M1_SPACE
-GL_CONT = GL_M1 + M1_END
-GL_POLY = GL_CONT - POLY_CONT
-HALF = max(GL_POLY + CONT + 2 * POLY_CONT + POLY_SPACE / 2,
-           G_PU + PU_L + CONT_GATE + CONT / 2,
-           G_PD + PD_L + CONT_GATE + CONT / 2)
+# cross-coupling: a contact on each gate in the NWell gap, the q riser to
+# the pull-up drain to its left
+GATE_CONT = G_PD
+GATE_PAD = (GATE_CONT - POLY_CONT, GATE_CONT + CONT + POLY_CONT)
+RISER = (GATE_CONT - M1_SPACE - CONT, GATE_CONT - M1_SPACE)
+HALF = max(C_MID + CONT / 2, GATE_PAD[1] + POLY_SPACE / 2)
 WIDTH = round(2 * HALF, 2)
 XC = WIDTH / 2
+BL_X = 0.50                             # bitline centre, clear of the edge and gap pads
 
 
 def mirror(x):
     return WIDTH - x
 
 
-# rows (y)
-SWL_PAD = 0.09                          # poly pad of swl, from the cell edge
-SWL_LINE_TOP = SWL_PAD + CONT + 2 * POLY_CONT
-S_BOT = SWL_LINE_TOP + POLY_ACT
-S_TOP = S_BOT + SW_W
-WL_LINE = S_TOP + POLY_END + POLY_SPACE
-WL_LINE_TOP = WL_LINE + PG_L
-N_BOT = WL_LINE_TOP + POLY_SPACE + POLY_END
-N_TOP = N_BOT + PD_W
-Q_WIRE = N_TOP - 0.16
-GATE_CONT = N_TOP + M1_SPACE
+# rows (y), from the shared bitline contact at the bottom edge
+WL_LINE = CONT / 2 + CONT_GATE
+WL_TOP = WL_LINE + PG_L
+STRIP_TOP = WL_TOP + ACT_EXT
+PD_BOT = WL_TOP + POLY_SPACE + POLY_END
+N_TOP = PD_BOT + PD_W
+SW_BOT = N_TOP - SW_W
+GATE_Y = N_TOP + 0.21                   # gate contacts in the NWell gap
+SWL_Y = N_TOP + 0.25                    # switch-wordline contact, on the cell edge
 P_BOT = N_TOP + NWELL_N + NWELL_P
-QB_WIRE = GATE_CONT + CONT + M1_SPACE
 P_TOP = P_BOT + PU_W
 HEIGHT = round(P_TOP + POLY_END + POLY_SPACE / 2, 2)
+
+# Metal1 of the cross-coupling
+BAR = (N_TOP - 0.26, N_TOP - 0.02)      # q bar across the top of the pull-down
+GATE_M1 = (GATE_Y - M1_END, GATE_Y + CONT + M1_END)
+JUMP_VIA_X = GATE_CONT + CONT + M1_SPACE + VIA_SIDE   # q jumper via on the right gate
+QB_WIRE = (GATE_M1[1] + 0.045 + M1_SPACE, GATE_M1[1] + 0.045 + M1_SPACE + CONT)
+
+# rails (y in the cell)
+WL_Y = (WL_LINE + WL_TOP) / 2
+VSS_Y = 1.30
 
 
 def draw_cell(draw):
     # --- diffusion
-    # switch row, one piece a side
-    draw.box("activ", X_ACT, S_BOT, C_Q + CONT + ACT_CONT, S_TOP)
-    draw.box("activ", mirror(X_ACT), S_BOT, mirror(C_Q + CONT + ACT_CONT), S_TOP)
-    # access and pull-down row, one piece with the pull-downs twice as wide
-    draw.box("activ", X_ACT, N_BOT, mirror(X_ACT), N_BOT + PG_W)
-    draw.box("activ", X_PD, N_BOT, mirror(X_PD), N_TOP)
-    # pull-up row
-    draw.box("activ", X_P, P_BOT, mirror(X_P), P_TOP)
-    draw.box("nwell", 0, N_TOP + NWELL_N, WIDTH, HEIGHT)
-    draw.box("psd", 0, P_BOT - PSD_GATE, WIDTH, HEIGHT)
-
-    # --- gates
     for flip in (False, True):
         def box(layer, x0, y0, x1, y1):
             if flip:
                 x0, x1 = mirror(x0), mirror(x1)
             draw.box(layer, x0, y0, x1, y1)
 
-        # switch, down to the swl line
-        box("gatpoly", G_WL, SWL_LINE_TOP - 0.13, G_WL + SW_L, S_TOP + POLY_END)
-        # access, down to the wl line
-        box("gatpoly", G_WL, WL_LINE, G_WL + PG_L, N_BOT + PG_W + POLY_END)
-        # pull-down and pull-up, one line widening in the NWell gap
-        box("gatpoly", G_PD, N_BOT - POLY_END, G_PD + PD_L, P_BOT - POLY_END)
-        box("gatpoly", G_PU, P_BOT - POLY_END, G_PU + PU_L, P_TOP + POLY_END)
-        # contact pad on the gate, in the NWell gap, merged with the pull-up
-        box("gatpoly", GL_POLY, GATE_CONT - POLY_CONT, GL_POLY + CONT + 2 * POLY_CONT, P_BOT - POLY_END)
-        box("cont", GL_CONT, GATE_CONT, GL_CONT + CONT, GATE_CONT + CONT)
+        # access strip, across the bottom edge into the mirrored row
+        box("activ", X_ACT, -(CONT / 2 + ACT_CONT), STRIP_RIGHT, STRIP_TOP)
+        # q bridge from the access drain up into the pull-down
+        box("activ", X_QSIDE, STRIP_TOP - 0.07, STRIP_RIGHT, PD_BOT + 0.07)
+        # switch, sharing the q diffusion with the pull-down
+        box("activ", X_ACT, SW_BOT, X_QSIDE + 0.05, N_TOP)
+    draw.box("activ", X_QSIDE, PD_BOT, mirror(X_QSIDE), N_TOP)
+    draw.box("activ", X_P, P_BOT, mirror(X_P), P_TOP)
+    draw.box("nwell", 0, N_TOP + NWELL_N, WIDTH, HEIGHT)
+    draw.box("psd", 0, P_BOT - PSD_GATE, WIDTH, HEIGHT)
 
-    # wordline and switch-wordline poly across the cell, contacted at the centre
-    draw.box("gatpoly", G_WL, SWL_LINE_TOP - 0.13, mirror(G_WL), SWL_LINE_TOP)
-    draw.box("gatpoly", XC - 0.15, SWL_PAD, XC + 0.15, SWL_LINE_TOP)
-    draw.box("cont", XC - CONT / 2, SWL_PAD + POLY_CONT, XC + CONT / 2, SWL_PAD + POLY_CONT + CONT)
-    draw.box("gatpoly", G_WL, WL_LINE, mirror(G_WL), WL_LINE_TOP)
-    wl_pad = WL_LINE_TOP - 0.30
-    draw.box("gatpoly", XC - 0.15, wl_pad, XC + 0.15, WL_LINE_TOP)
-    draw.box("cont", XC - CONT / 2, wl_pad + POLY_CONT, XC + CONT / 2, wl_pad + POLY_CONT + CONT)
+    # --- poly
+    # wordline across the row, one line through every cell of the tile
+    draw.box("gatpoly", -0.08, WL_LINE, WIDTH + 0.08, WL_TOP)
+    for flip in (False, True):
+        def box(layer, x0, y0, x1, y1):
+            if flip:
+                x0, x1 = mirror(x0), mirror(x1)
+            draw.box(layer, x0, y0, x1, y1)
+
+        # switch gate, up into the NWell gap and out to the contact on the
+        # cell edge that it shares with the mirrored neighbour
+        box("gatpoly", G_SW, SW_BOT - POLY_END, G_SW + SW_L, N_TOP + 0.20)
+        box("gatpoly", 0, N_TOP + POLY_ACT, G_SW + SW_L, N_TOP + 0.20)
+        box("gatpoly", -0.15, SWL_Y - POLY_CONT, 0.15, SWL_Y + CONT + POLY_CONT)
+        box("cont", -CONT / 2, SWL_Y, CONT / 2, SWL_Y + CONT)
+        # pull-down and pull-up, one line widening in the NWell gap
+        box("gatpoly", G_PD, PD_BOT - POLY_END, G_PD + PD_L, P_BOT - POLY_END)
+        box("gatpoly", G_PU, P_BOT - POLY_END, G_PD + PD_L, P_TOP + POLY_END)
+        box("gatpoly", GATE_PAD[0], GATE_Y - POLY_CONT, GATE_PAD[1], GATE_Y + CONT + POLY_CONT)
+        box("cont", GATE_CONT, GATE_Y, GATE_CONT + CONT, GATE_Y + CONT)
 
     # --- diffusion contacts and first metal
     for flip in (False, True):
@@ -215,82 +231,98 @@ def draw_cell(draw):
                 x0 = mirror(x0) - CONT
             return draw.contacts(x0, y0, y1, limit)
 
+        # bitline, two contacts on the row boundary
+        for x in (C_OUT, C_OUT + CONT + CONT_SPACE):
+            box("cont", x, -CONT / 2, x + CONT, CONT / 2)
+        box("metal1", C_OUT - M1_END, -0.105, C_OUT + 2 * CONT + CONT_SPACE + M1_END, 0.105)
         # memristor terminal (ml, mr)
-        low, high = contacts(C_BL, S_BOT + ACT_CONT, S_TOP - ACT_CONT)
-        box("metal1", C_BL, low - M1_END, C_BL + CONT, high + M1_END)
-        # bitline, with the via to Metal2
-        low, high = contacts(C_BL, N_BOT + ACT_CONT, N_BOT + PG_W - ACT_CONT)
-        box("metal1", C_BL - 0.035, low - M1_END, C_BL + CONT + 0.035, high + M1_END)
-        # storage node: switch, access and pull-down drains, pull-up drain
-        contacts(C_Q, S_BOT + ACT_CONT, S_TOP - ACT_CONT)
-        contacts(C_Q, N_BOT + ACT_CONT, N_TOP - ACT_CONT)
+        low, high = contacts(C_OUT, SW_BOT + ACT_CONT, N_TOP - ACT_CONT)
+        box("metal1", C_OUT, low - M1_END, C_OUT + CONT, high + M1_END)
+        # storage node: switch and pull-down drains, riser to the pull-up drain
+        low, high = contacts(C_Q, SW_BOT + ACT_CONT, N_TOP - ACT_CONT)
+        box("metal1", C_Q, low - M1_END, C_Q + CONT, BAR[1])
+        box("metal1", RISER[0], BAR[0], C_Q + CONT, BAR[1])
         low, high = contacts(C_QP, P_BOT + ACT_CONT, P_TOP - ACT_CONT)
-        box("metal1", C_Q, S_BOT + ACT_CONT - M1_END, C_Q + CONT, high + M1_END)
-        box("metal1", C_QP, P_BOT, C_Q + CONT, high + M1_END)
-        # gate contact pad
-        box("metal1", GL_M1, GATE_CONT, GL_CONT + CONT + M1_END, GATE_CONT + CONT)
+        box("metal1", C_QP, low - M1_END, RISER[1], high + M1_END)
+        box("metal1", RISER[0], BAR[0], RISER[1], high + M1_END)
+        # switch-wordline contact pad on the edge
+        box("metal1", -0.145, SWL_Y - 0.07, 0.145, SWL_Y + CONT + 0.09)
 
-    # cross-coupling: q low across the pull-down row's top, qb through the
-    # pull-up row's bottom; the two never cross
-    draw.box("metal1", C_Q, Q_WIRE, mirror(GL_M1), N_TOP)
-    draw.box("metal1", mirror(GL_M1), Q_WIRE, mirror(GL_CONT + CONT + M1_END), GATE_CONT + CONT)
-    draw.box("metal1", GL_M1, GATE_CONT, GL_CONT + CONT + M1_END, QB_WIRE + 0.16)
-    draw.box("metal1", GL_M1, QB_WIRE, mirror(C_Q), QB_WIRE + 0.16)
+    # cross-coupling: q reaches the right gate through a Metal2 jumper over
+    # the bar, qb reaches the left gate above the gate contacts; the left and
+    # right devices stay mirror images
+    jump_left = GATE_CONT - 0.085
+    draw.box("metal1", RISER[0], BAR[0], jump_left + VIA + M1_END, BAR[1])
+    draw.box("via1", jump_left, BAR[0] + 0.025, jump_left + VIA, BAR[0] + 0.025 + VIA)
+    right = mirror(GATE_CONT + CONT)
+    via_y = GATE_Y + CONT / 2 - VIA / 2
+    draw.box("metal1", JUMP_VIA_X - VIA_SIDE, GATE_M1[0] - 0.035, right + CONT, GATE_M1[1] + 0.025)
+    draw.box("via1", JUMP_VIA_X, via_y, JUMP_VIA_X + VIA, via_y + VIA)
+    draw.box("metal2", jump_left - 0.005, BAR[0] + 0.025 - M1_END, JUMP_VIA_X + VIA + 0.005, via_y + VIA + M1_END)
+    draw.box("metal1", GATE_CONT, GATE_M1[0], GATE_CONT + CONT, QB_WIRE[1])
+    draw.box("metal1", GATE_CONT, QB_WIRE[0], mirror(RISER[0]), QB_WIRE[1])
 
-    # VSS between the pull-downs, kept below the q wire
-    low, high = draw.contacts(XC - CONT / 2, N_BOT + 0.16, Q_WIRE - M1_SPACE - M1_END)
-    draw.box("metal1", XC - CONT / 2 - 0.035, low - M1_END, XC + CONT / 2 + 0.035, high + M1_END)
-    vss_y = (low + high) / 2
-    # VDDA between the pull-ups, above the qb wire
-    low, high = draw.contacts(XC - CONT / 2, QB_WIRE + 0.16 + M1_SPACE + M1_END, P_TOP - ACT_CONT)
-    vdda_y = HEIGHT - MX_SPACE / 2 - 0.19
-    draw.box("metal1", XC - CONT / 2 - 0.035, low - M1_END, XC + CONT / 2 + 0.035, vdda_y + VIA / 2 + M1_END)
-
-    # wordline and switch-wordline pads
-    swl_top = SWL_PAD + 0.46
-    draw.box("metal1", XC - 0.15, SWL_PAD, XC + 0.15, swl_top)
-    swl_y = swl_top - 0.15
-    draw.box("metal1", XC - 0.15, wl_pad, XC + 0.15, WL_LINE_TOP)
-    wl_y = WL_LINE_TOP - 0.15
+    # VSS between the pull-downs, kept below the q bar
+    low, high = draw.contacts(XC - CONT / 2, PD_BOT + ACT_CONT, BAR[0] - M1_SPACE - M1_END)
+    draw.box("metal1", XC - CONT / 2, low - M1_END, XC + CONT / 2, high + M1_END)
+    draw.box("metal1", XC - 0.105, VSS_Y - 0.145, XC + 0.105, VSS_Y + 0.145)
+    # VDDA between the pull-ups, above the qb wire, up to the shared via on the edge
+    low, high = draw.contacts(XC - CONT / 2, QB_WIRE[1] + M1_SPACE + M1_END, P_TOP - ACT_CONT, limit=1)
+    draw.box("metal1", XC - CONT / 2, low - M1_END, XC + CONT / 2, HEIGHT)
+    draw.box("metal1", XC - 0.105, HEIGHT - 0.145, XC + 0.105, HEIGHT + 0.145)
 
     # --- Metal2 and Metal3
-    bl_y = N_BOT + PG_W / 2
-    for x in (C_BL + CONT / 2, mirror(C_BL + CONT / 2)):
-        draw.via_stack(x, bl_y, "metal2", pad=False)
-        draw.box("metal2", x - BITLINE / 2, 0, x + BITLINE / 2, HEIGHT)
-    for y in (swl_y, wl_y, vss_y, vdda_y):
-        draw.via_stack(XC, y, "metal3")
-    return {"swl": swl_y, "wl": wl_y, "vss": vss_y, "vdda": vdda_y}
+    for x in (BL_X, mirror(BL_X)):
+        draw.via_stack(x, 0, "metal2", pad=None)
+        draw.box("metal2", x - BITLINE / 2, -VIA / 2 - M1_END, x + BITLINE / 2, HEIGHT)
+    swl_y = SWL_Y + CONT / 2
+    for x in (0, WIDTH):
+        draw.via_stack(x, swl_y, "metal3", pad=(0.24, 0.60))
+    draw.via_stack(XC, VSS_Y, "metal3")
+    draw.via_stack(XC, HEIGHT, "metal3")
+    return {"swl": swl_y, "wl": WL_Y, "vss": VSS_Y, "vdda": HEIGHT}
 
 
 # ----------------------------------------------------------------------------
 # tie column
 # ----------------------------------------------------------------------------
 # One substrate tie and one NWell tie a row, at the tile's left edge, with
-# the Metal2 straps that join the rows' VSS and VDDA rails.
-TIE_WIDTH = 1.40
-TIE_X0, TIE_X1 = -1.10, -0.42           # tie diffusion
-VSS_STRAP = -1.10                       # strap centres
-VDDA_STRAP = VSS_STRAP + STRAP + MX_SPACE
+# the Metal2 straps that join the rows' VSS and VDDA rails. The wordline poly
+# is contacted here only; it runs through the four cells of the row.
+WL_CONT_X = -0.30                       # wordline contact centre
+VDDA_STRAP = WL_CONT_X - 0.10 - MX_SPACE - STRAP / 2
+VSS_STRAP = VDDA_STRAP - STRAP - MX_SPACE
+TIE_WIDTH = round(-(VSS_STRAP - STRAP / 2 - 0.10), 2)
+TIE_X0, TIE_X1 = VSS_STRAP - 0.08, -0.55    # tie diffusion
 
 
 def draw_tie(draw, rails):
-    # substrate tie beside the pull-down row
-    y0, y1 = N_BOT, N_TOP - 0.10
+    # wordline contact on the end of the row's poly
+    draw.box("gatpoly", WL_CONT_X, WL_LINE, 0, WL_TOP)
+    draw.box("gatpoly", WL_CONT_X - 0.15, WL_Y - 0.15, WL_CONT_X + 0.15, WL_Y + 0.15)
+    draw.box("cont", WL_CONT_X - CONT / 2, WL_Y - CONT / 2, WL_CONT_X + CONT / 2, WL_Y + CONT / 2)
+    draw.box("metal1", WL_CONT_X - 0.145, WL_Y - 0.16, WL_CONT_X + 0.145, WL_Y + 0.16)
+    draw.via_stack(WL_CONT_X, WL_Y, "metal3", pad=None)
+    draw.box("metal2", WL_CONT_X - 0.10, WL_Y - 0.145, 0.17, WL_Y + 0.145)
+
+    # substrate tie beside the pull-down
+    y0, y1 = PD_BOT, N_TOP - 0.10
     draw.box("activ", TIE_X0, y0, TIE_X1, y1)
     draw.box("psd", TIE_X0 - 0.10, y0 - 0.10, TIE_X1 + 0.10, y1 + 0.10)
     for x in (TIE_X0 + ACT_CONT, TIE_X0 + ACT_CONT + CONT + CONT_SPACE):
         draw.contacts(x, y0 + ACT_CONT, y1 - ACT_CONT)
-    draw.box("metal1", VSS_STRAP - 0.12, y0 + 0.02, TIE_X1 - 0.03, y1 - 0.02)
-    draw.via_stack(VSS_STRAP, rails["vss"], "metal3", pad=False)
+    draw.box("metal1", VSS_STRAP - 0.15, y0 + 0.02, TIE_X1 - 0.03, y1 - 0.02)
+    draw.via_stack(VSS_STRAP, rails["vss"], "metal3", pad=None)
 
     # NWell tie, kept clear of the cells' pSD
+    x0 = -TIE_WIDTH + NWELL_TIE
     y0, y1 = N_TOP + NWELL_N + NWELL_TIE, HEIGHT - ACT_SPACE / 2
-    draw.box("activ", TIE_X0, y0, TIE_X1, y1)
-    for x in (TIE_X0 + ACT_CONT, TIE_X0 + ACT_CONT + CONT + CONT_SPACE):
+    draw.box("activ", x0, y0, TIE_X1, y1)
+    for x in (x0 + ACT_CONT, x0 + ACT_CONT + CONT + CONT_SPACE):
         draw.contacts(x, y0 + ACT_CONT, y1 - ACT_CONT)
-    draw.box("metal1", TIE_X0 + 0.03, y0 + 0.02, VDDA_STRAP + VIA / 2 + M1_END, y1 - 0.02)
-    draw.via_stack(VDDA_STRAP, rails["vdda"], "metal3", pad=False)
+    draw.box("metal1", x0 + 0.03, y0 + 0.02, TIE_X1 - 0.03, y1 - 0.02)
+    draw.box("metal1", VDDA_STRAP - 0.145, y0 + 0.02, VDDA_STRAP + 0.145, HEIGHT + 0.105)
+    draw.via_stack(VDDA_STRAP, rails["vdda"], "metal3", pad=None)
     draw.box("nwell", -TIE_WIDTH, N_TOP + NWELL_N, 0, HEIGHT)
 
 
@@ -308,6 +340,8 @@ def build():
     draw = Drawing(layout, top)
     tile_width = TILE * WIDTH
     tile_height = TILE * HEIGHT
+    # the lines run past the last column's edge vias
+    line_end = tile_width + 0.15
 
     # cells and ties, every odd column mirrored in x and every odd row in y
     for row in range(TILE):
@@ -332,12 +366,12 @@ def build():
     for row in range(TILE):
         for name, width in (("swl", LINE), ("wl", LINE), ("vss", VSS_RAIL)):
             y = row_y(row, rails[name])
-            draw.box("metal3", -TIE_WIDTH, y - width / 2, tile_width, y + width / 2)
+            draw.box("metal3", -TIE_WIDTH, y - width / 2, line_end, y + width / 2)
             if name != "vss":
                 draw.label("metal3", f"{name}{row}", -TIE_WIDTH + 0.25, y)
     for pair in range(TILE // 2):
         y = (2 * pair + 1) * HEIGHT
-        draw.box("metal3", -TIE_WIDTH, y - VDDA_RAIL / 2, tile_width, y + VDDA_RAIL / 2)
+        draw.box("metal3", -TIE_WIDTH, y - VDDA_RAIL / 2, line_end, y + VDDA_RAIL / 2)
     draw.label("metal3", "vss", -TIE_WIDTH + 0.25, row_y(0, rails["vss"]))
     draw.label("metal3", "vdda", -TIE_WIDTH + 0.25, HEIGHT)
 
@@ -346,15 +380,14 @@ def build():
         draw.box("metal2", x - STRAP / 2, 0, x + STRAP / 2, tile_height)
 
     # bitlines and memristor terminals
-    bitline = C_BL + CONT / 2
     for column in range(TILE):
-        draw.label("metal2", f"bl{column}", column_x(column, bitline), 0.25)
-        draw.label("metal2", f"blb{column}", column_x(column, WIDTH - bitline), 0.25)
+        draw.label("metal2", f"bl{column}", column_x(column, BL_X), 0.6)
+        draw.label("metal2", f"blb{column}", column_x(column, WIDTH - BL_X), 0.6)
         for row in range(TILE):
             index = row * TILE + column
-            y = row_y(row, (S_BOT + S_TOP) / 2)
-            draw.label("metal1", f"ml{index}", column_x(column, bitline), y, size=0.06)
-            draw.label("metal1", f"mr{index}", column_x(column, WIDTH - bitline), y, size=0.06)
+            y = row_y(row, (SW_BOT + N_TOP) / 2)
+            draw.label("metal1", f"ml{index}", column_x(column, C_OUT + CONT / 2), y, size=0.06)
+            draw.label("metal1", f"mr{index}", column_x(column, WIDTH - C_OUT - CONT / 2), y, size=0.06)
     return layout, top
 
 
