@@ -59,7 +59,7 @@ VSS_RAIL = 1.10
 VDDA_RAIL = 1.90
 LINE = 0.30             # wl and swl on Metal3
 BITLINE = 0.24          # Metal2
-STRAP = 0.30            # Metal2 supply straps in the tie column
+STRAP = 0.30            # Metal4 supply straps over the tie column
 
 # ----------------------------------------------------------------------------
 # layers (IHP SG13G2 layer map)
@@ -69,6 +69,7 @@ LAYERS = {
     "metal1_pin": (8, 2), "metal1_text": (8, 25), "psd": (14, 0), "via1": (19, 0),
     "metal2": (10, 0), "metal2_pin": (10, 2), "metal2_text": (10, 25), "via2": (29, 0),
     "metal3": (30, 0), "metal3_pin": (30, 2), "metal3_text": (30, 25), "nwell": (31, 0),
+    "via3": (49, 0), "metal4": (50, 0),
 }
 
 TILE = 4
@@ -286,14 +287,16 @@ def draw_cell(draw):
 # ----------------------------------------------------------------------------
 # tie column
 # ----------------------------------------------------------------------------
-# One substrate tie and one NWell tie a row, at the tile's left edge, with
-# the Metal2 straps that join the rows' VSS and VDDA rails. The wordline poly
-# is contacted here only; it runs through the four cells of the row.
+# One substrate tie and one NWell tie a row, at the tile's left edge, each
+# with its via stack to the row's rail. The wordline poly is contacted here
+# only; it runs through the four cells of the row. The rails of the four rows
+# are joined by Metal4 straps over the column, because the wordline and tie
+# pads leave no room for Metal2 ones.
 WL_CONT_X = -0.30                       # wordline contact centre
-VDDA_STRAP = WL_CONT_X - 0.10 - MX_SPACE - STRAP / 2
-VSS_STRAP = VDDA_STRAP - STRAP - MX_SPACE
-TIE_WIDTH = round(-(VSS_STRAP - STRAP / 2 - 0.10), 2)
-TIE_X0, TIE_X1 = VSS_STRAP - 0.08, -0.55    # tie diffusion
+TIE_X0, TIE_X1 = -0.585, -0.285         # tie diffusion, one contact wide
+TIE_WIDTH = 0.90
+VSS_STRAP = -TIE_WIDTH + 0.05 + STRAP / 2
+VDDA_STRAP = VSS_STRAP + STRAP + MX_SPACE
 
 
 def draw_tie(draw, rails):
@@ -306,24 +309,25 @@ def draw_tie(draw, rails):
     draw.box("metal2", WL_CONT_X - 0.10, WL_Y - 0.145, 0.17, WL_Y + 0.145)
 
     # substrate tie beside the pull-down
+    tie_x = (TIE_X0 + TIE_X1) / 2
     y0, y1 = PD_BOT, N_TOP - 0.10
     draw.box("activ", TIE_X0, y0, TIE_X1, y1)
     draw.box("psd", TIE_X0 - 0.10, y0 - 0.10, TIE_X1 + 0.10, y1 + 0.10)
-    for x in (TIE_X0 + ACT_CONT, TIE_X0 + ACT_CONT + CONT + CONT_SPACE):
-        draw.contacts(x, y0 + ACT_CONT, y1 - ACT_CONT)
-    draw.box("metal1", VSS_STRAP - 0.15, y0 + 0.02, TIE_X1 - 0.03, y1 - 0.02)
-    draw.via_stack(VSS_STRAP, rails["vss"], "metal3", pad=None)
+    low, high = draw.contacts(tie_x - CONT / 2, y0 + ACT_CONT, y1 - ACT_CONT)
+    draw.box("metal1", tie_x - 0.105, low - M1_END, tie_x + 0.105, high + M1_END)
+    draw.via_stack(tie_x, rails["vss"], "metal3")
 
     # NWell tie, kept clear of the cells' pSD
-    x0 = -TIE_WIDTH + NWELL_TIE
     y0, y1 = N_TOP + NWELL_N + NWELL_TIE, HEIGHT - ACT_SPACE / 2
-    draw.box("activ", x0, y0, TIE_X1, y1)
-    for x in (x0 + ACT_CONT, x0 + ACT_CONT + CONT + CONT_SPACE):
-        draw.contacts(x, y0 + ACT_CONT, y1 - ACT_CONT)
-    draw.box("metal1", x0 + 0.03, y0 + 0.02, TIE_X1 - 0.03, y1 - 0.02)
-    draw.box("metal1", VDDA_STRAP - 0.145, y0 + 0.02, VDDA_STRAP + 0.145, HEIGHT + 0.105)
-    draw.via_stack(VDDA_STRAP, rails["vdda"], "metal3", pad=None)
+    draw.box("activ", TIE_X0, y0, TIE_X1, y1)
+    low, high = draw.contacts(tie_x - CONT / 2, y0 + ACT_CONT, y1 - ACT_CONT)
+    draw.box("metal1", tie_x - 0.105, low - M1_END, tie_x + 0.105, HEIGHT + 0.145)
+    draw.via_stack(tie_x, rails["vdda"], "metal3")
     draw.box("nwell", -TIE_WIDTH, N_TOP + NWELL_N, 0, HEIGHT)
+
+    # Metal4 straps land on the rails
+    for x, y in ((VSS_STRAP, rails["vss"]), (VDDA_STRAP, rails["vdda"])):
+        draw.box("via3", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
 
 
 # ----------------------------------------------------------------------------
@@ -377,7 +381,7 @@ def build():
 
     # supply straps
     for x in (VSS_STRAP, VDDA_STRAP):
-        draw.box("metal2", x - STRAP / 2, 0, x + STRAP / 2, tile_height)
+        draw.box("metal4", x - STRAP / 2, 0, x + STRAP / 2, tile_height)
 
     # bitlines and memristor terminals
     for column in range(TILE):
