@@ -58,7 +58,7 @@ WIDE_SPACE = 0.24       # M3.e beside a line wider than 0.39 um
 VSS_RAIL = 1.10
 VDDA_RAIL = 1.90
 LINE = 0.30             # wl and swl on Metal3
-BITLINE = 0.24          # Metal2
+BITLINE = 0.22          # Metal2
 STRAP = 0.30            # Metal4 supply straps over the tie column
 
 # ----------------------------------------------------------------------------
@@ -119,27 +119,30 @@ class Drawing:
 # ----------------------------------------------------------------------------
 # cell geometry
 # ----------------------------------------------------------------------------
-# Every gate of the latch is vertical. Each half holds an access strip at
-# the cell's outer edge, crossed by the horizontal wordline poly, with the
-# bitline contact on the row boundary shared with the mirrored row; above
-# it the switch sits in line on the same diffusion, and the q diffusion runs
-# on into the pull-down, whose source is the VSS contact shared by both
-# halves at the centre. The pull-ups lie in the NWell that the mirrored row
-# above shares. One half is the mirror of the other.
+# The latch and switch gates are vertical. Each half holds an access strip
+# at the cell's outer edge, crossed by the horizontal wordline poly, with the
+# bitline contact on the row boundary shared with the mirrored row. Above it
+# the switch sits in line, and the q diffusion runs up between the switch
+# and pull-down gates to its contacts at the top of the pull-down, whose
+# source is the VSS contact shared by both halves at the centre. The
+# pull-ups lie in the NWell that the mirrored row above shares. One half is
+# the mirror of the other.
 
 # columns of the left half
 X_ACT = ACT_SPACE / 2                   # outer edge of the access strip
 C_OUT = X_ACT + ACT_CONT                # bitline and ml contacts
 G_SW = C_OUT + CONT + CONT_GATE
-C_Q = G_SW + SW_L + CONT_GATE
 X_QSIDE = G_SW + SW_L + POLY_ACT        # q diffusion beside the switch gate's end cap
 STRIP_RIGHT = X_ACT + PG_W
-# the pull-down gate's end cap passes the access strip's corner
-G_PD = max(C_Q + CONT + CONT_GATE, STRIP_RIGHT + POLY_ACT)
+# the pull-down drain reaches back to the switch gate's end cap (Act.c)
+G_PD = X_QSIDE + 0.235
 C_MID = G_PD + PD_L + CONT_GATE         # VSS and VDDA contacts
 G_PU = G_PD + PD_L - PU_L
 C_QP = G_PU - CONT_GATE - CONT
 X_P = C_QP - ACT_CONT
+SWL_POLY = 0.065                        # half width of the switch-wordline poly on the edge
+X_QTOP = SWL_POLY + POLY_ACT            # q diffusion above the switch
+C_Q = (X_QTOP + ACT_CONT, G_PD - CONT_GATE - 0.05 - CONT)     # storage-node contacts
 
 # cross-coupling: a contact on each gate in the NWell gap, the q riser to
 # the pull-up drain to its left
@@ -149,7 +152,7 @@ RISER = (GATE_CONT - M1_SPACE - CONT, GATE_CONT - M1_SPACE)
 HALF = max(C_MID + CONT / 2, GATE_PAD[1] + POLY_SPACE / 2)
 WIDTH = round(2 * HALF, 2)
 XC = WIDTH / 2
-BL_X = 0.50                             # bitline centre, clear of the edge and gap pads
+BL_X = 0.465                            # bitline centre, clear of the edge pad and the q jumper
 
 
 def mirror(x):
@@ -160,24 +163,28 @@ def mirror(x):
 WL_LINE = CONT / 2 + CONT_GATE
 WL_TOP = WL_LINE + PG_L
 STRIP_TOP = WL_TOP + ACT_EXT
-PD_BOT = WL_TOP + POLY_SPACE + POLY_END
+SW_BOT = STRIP_TOP + POLY_ACT + POLY_END
+SW_TOP = SW_BOT + SW_W
+SWL_PIECE = (SW_TOP + POLY_ACT, SW_TOP + POLY_ACT + 0.13)
+Q_BOT = SWL_PIECE[1] + POLY_ACT        # q diffusion above the switch-wordline poly
+PD_BOT = max(STRIP_TOP + POLY_ACT + POLY_END, Q_BOT + ACT_CONT + CONT + ACT_CONT - PD_W)
 N_TOP = PD_BOT + PD_W
-SW_BOT = N_TOP - SW_W
 GATE_Y = N_TOP + 0.21                   # gate contacts in the NWell gap
-SWL_Y = N_TOP + 0.25                    # switch-wordline contact, on the cell edge
+SWL_Y = N_TOP + 0.20                    # switch-wordline contact, on the cell edge
 P_BOT = N_TOP + NWELL_N + NWELL_P
 P_TOP = P_BOT + PU_W
 HEIGHT = round(P_TOP + POLY_END + POLY_SPACE / 2, 2)
 
 # Metal1 of the cross-coupling
-BAR = (N_TOP - 0.26, N_TOP - 0.02)      # q bar across the top of the pull-down
+Q_CONT_Y = Q_BOT + ACT_CONT
+BAR = (Q_CONT_Y - M1_END, Q_CONT_Y + CONT + M1_END)     # q bar over the top contacts
 GATE_M1 = (GATE_Y - M1_END, GATE_Y + CONT + M1_END)
-JUMP_VIA_X = GATE_CONT + CONT + M1_SPACE + VIA_SIDE   # q jumper via on the right gate
-QB_WIRE = (GATE_M1[1] + 0.045 + M1_SPACE, GATE_M1[1] + 0.045 + M1_SPACE + CONT)
+JUMP_VIA_X = GATE_CONT + CONT + M1_SPACE + VIA_SIDE     # q jumper via on the right gate
+QB_WIRE = (GATE_M1[1] + 0.025 + M1_SPACE, GATE_M1[1] + 0.025 + M1_SPACE + CONT)
 
 # rails (y in the cell)
 WL_Y = (WL_LINE + WL_TOP) / 2
-VSS_Y = 1.30
+VSS_Y = 1.35
 
 
 def draw_cell(draw):
@@ -191,12 +198,15 @@ def draw_cell(draw):
         # access strip, across the bottom edge into the mirrored row
         box("activ", X_ACT, -(CONT / 2 + ACT_CONT), STRIP_RIGHT, STRIP_TOP)
         # q bridge from the access drain up into the pull-down
-        box("activ", X_QSIDE, STRIP_TOP - 0.07, STRIP_RIGHT, PD_BOT + 0.07)
+        box("activ", X_QSIDE, STRIP_TOP - 0.07, G_PD - POLY_ACT, PD_BOT + 0.07)
         # switch, sharing the q diffusion with the pull-down
-        box("activ", X_ACT, SW_BOT, X_QSIDE + 0.05, N_TOP)
+        box("activ", X_ACT, SW_BOT, X_QSIDE + 0.05, SW_TOP)
+        # q diffusion above the switch, for the storage-node contacts
+        box("activ", X_QTOP, Q_BOT, X_QSIDE + 0.05, N_TOP)
     draw.box("activ", X_QSIDE, PD_BOT, mirror(X_QSIDE), N_TOP)
     draw.box("activ", X_P, P_BOT, mirror(X_P), P_TOP)
-    draw.box("nwell", 0, N_TOP + NWELL_N, WIDTH, HEIGHT)
+    # past the cell edge, for the pull-ups in the tile's last column
+    draw.box("nwell", -0.05, N_TOP + NWELL_N, WIDTH + 0.05, HEIGHT)
     draw.box("psd", 0, P_BOT - PSD_GATE, WIDTH, HEIGHT)
 
     # --- poly
@@ -208,14 +218,15 @@ def draw_cell(draw):
                 x0, x1 = mirror(x0), mirror(x1)
             draw.box(layer, x0, y0, x1, y1)
 
-        # switch gate, up into the NWell gap and out to the contact on the
-        # cell edge that it shares with the mirrored neighbour
-        box("gatpoly", G_SW, SW_BOT - POLY_END, G_SW + SW_L, N_TOP + 0.20)
-        box("gatpoly", 0, N_TOP + POLY_ACT, G_SW + SW_L, N_TOP + 0.20)
+        # switch gate, out to the cell edge and up the edge to the contact in
+        # the NWell gap that it shares with the mirrored neighbour
+        box("gatpoly", G_SW, SW_BOT - POLY_END, G_SW + SW_L, SWL_PIECE[1])
+        box("gatpoly", -SWL_POLY, SWL_PIECE[0], G_SW + SW_L, SWL_PIECE[1])
+        box("gatpoly", -SWL_POLY, SWL_PIECE[0], SWL_POLY, SWL_Y)
         box("gatpoly", -0.15, SWL_Y - POLY_CONT, 0.15, SWL_Y + CONT + POLY_CONT)
         box("cont", -CONT / 2, SWL_Y, CONT / 2, SWL_Y + CONT)
         # pull-down and pull-up, one line widening in the NWell gap
-        box("gatpoly", G_PD, PD_BOT - POLY_END, G_PD + PD_L, P_BOT - POLY_END)
+        box("gatpoly", G_PD, STRIP_TOP + POLY_ACT, G_PD + PD_L, P_BOT - POLY_END)
         box("gatpoly", G_PU, P_BOT - POLY_END, G_PD + PD_L, P_TOP + POLY_END)
         box("gatpoly", GATE_PAD[0], GATE_Y - POLY_CONT, GATE_PAD[1], GATE_Y + CONT + POLY_CONT)
         box("cont", GATE_CONT, GATE_Y, GATE_CONT + CONT, GATE_Y + CONT)
@@ -237,12 +248,12 @@ def draw_cell(draw):
             box("cont", x, -CONT / 2, x + CONT, CONT / 2)
         box("metal1", C_OUT - M1_END, -0.105, C_OUT + 2 * CONT + CONT_SPACE + M1_END, 0.105)
         # memristor terminal (ml, mr)
-        low, high = contacts(C_OUT, SW_BOT + ACT_CONT, N_TOP - ACT_CONT)
+        low, high = contacts(C_OUT, SW_BOT + ACT_CONT, SW_TOP - ACT_CONT)
         box("metal1", C_OUT, low - M1_END, C_OUT + CONT, high + M1_END)
-        # storage node: switch and pull-down drains, riser to the pull-up drain
-        low, high = contacts(C_Q, SW_BOT + ACT_CONT, N_TOP - ACT_CONT)
-        box("metal1", C_Q, low - M1_END, C_Q + CONT, BAR[1])
-        box("metal1", RISER[0], BAR[0], C_Q + CONT, BAR[1])
+        # storage node: two contacts above the switch, riser to the pull-up drain
+        for x in C_Q:
+            box("cont", x, Q_CONT_Y, x + CONT, Q_CONT_Y + CONT)
+        box("metal1", C_Q[0], BAR[0], C_Q[1] + CONT, BAR[1])
         low, high = contacts(C_QP, P_BOT + ACT_CONT, P_TOP - ACT_CONT)
         box("metal1", C_QP, low - M1_END, RISER[1], high + M1_END)
         box("metal1", RISER[0], BAR[0], RISER[1], high + M1_END)
@@ -252,8 +263,8 @@ def draw_cell(draw):
     # cross-coupling: q reaches the right gate through a Metal2 jumper over
     # the bar, qb reaches the left gate above the gate contacts; the left and
     # right devices stay mirror images
-    jump_left = GATE_CONT - 0.085
-    draw.box("metal1", RISER[0], BAR[0], jump_left + VIA + M1_END, BAR[1])
+    jump_left = BL_X + BITLINE / 2 + MX_SPACE + 0.005
+    draw.box("metal1", C_Q[1], BAR[0], jump_left + VIA + M1_END, BAR[1])
     draw.box("via1", jump_left, BAR[0] + 0.025, jump_left + VIA, BAR[0] + 0.025 + VIA)
     right = mirror(GATE_CONT + CONT)
     via_y = GATE_Y + CONT / 2 - VIA / 2
@@ -306,7 +317,7 @@ def draw_tie(draw, rails):
     draw.box("cont", WL_CONT_X - CONT / 2, WL_Y - CONT / 2, WL_CONT_X + CONT / 2, WL_Y + CONT / 2)
     draw.box("metal1", WL_CONT_X - 0.145, WL_Y - 0.16, WL_CONT_X + 0.145, WL_Y + 0.16)
     draw.via_stack(WL_CONT_X, WL_Y, "metal3", pad=None)
-    draw.box("metal2", WL_CONT_X - 0.10, WL_Y - 0.145, 0.17, WL_Y + 0.145)
+    draw.box("metal2", WL_CONT_X - 0.10, WL_Y - 0.145, BL_X - BITLINE / 2 - MX_SPACE, WL_Y + 0.145)
 
     # substrate tie beside the pull-down
     tie_x = (TIE_X0 + TIE_X1) / 2
