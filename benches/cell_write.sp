@@ -91,6 +91,11 @@ xwd bl blb d wen vdd 0 write_driver
 * rows
 xwl0 sel0 wlen swlen swlall wl0 swl0 vdd 0 wl_driver
 
+* switch gates of the other 15 cells of row 0
+* Without them swl0 carries two gates and overshoots its driver's supply by
+* 60 to 100 mV as it turns off, which swl_max_v would report.
+xswl0_load 0 swl0 0 0 sg13_lv_nmos w=30u l=0.13u ng=15
+
 * other rows
 * The other 15 rows are held low. Their drivers' gates stay on wlen and swlen
 * as kit devices, so that both lines carry the macro's load.
@@ -158,10 +163,11 @@ xm15r mr15 blb rnvm r0=10e3
 cw_bl  bl  0 3.2f
 cw_blb blb 0 3.2f
 
-* reltol 1e-3 halves the run (13 s against 29 s at typ) and moves no count:
-* write_fails, store_upsets and flip_ps within 2 ps, hrs_min_kohm by 1.5%
+* reltol 1e-3 halves the run against 1e-4. A largest step of 1 ns keeps it
+* there: with 20 ns every ss_cold run stopped in the VDD ramp (timestep too
+* small at node vdd) and hrs_min_kohm read 1 kOhm high at typ.
 .option reltol=1e-3
-.tran 5n {t_end} 0 20n
+.tran 0.5n {t_end} 0 1n
 
 * ----------------------------------------------------------------------------
 * writes
@@ -197,6 +203,9 @@ cw_blb blb 0 3.2f
 .meas tran bl_overlap_mv param='bl_overlap*1e3'
 .meas tran swl_overlap find v(swl0) at={t_s3+13.9n}
 .meas tran swl_overlap_mv param='swl_overlap*1e3'
+
+* switch wordline against the thin-oxide ceiling of 1.65 V, edges included
+.meas tran swl_max_v max v(swl0) from=0 to={t_end}
 
 * '1' node during RESET and '0' node during SET
 .meas tran hold_s1 min v(xc0.q)  from={t_s1+2n}  to={t_s1+14.5n}
