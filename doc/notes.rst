@@ -302,6 +302,102 @@ and load. The header holds no rhigh resistor, so the second cause of the
 timestep failures in 1.17 is gone from it. cell_write and the cycle benches
 have not been rerun at the corners with this header.
 
+1.40 RESET to 90 kOhm out of reach at ss_cold under the 1.65 V ceiling
+-----------------------------------------------------------------------
+The boosted switch wordline of 1.5 was sized first from a sweep. A copy of
+cell_write, not committed, drove the switch wordline of row 0 from an ideal
+rail at the swept level through an ideal level shift, and read
+hrs_min_kohm after the RESET from LRS (nominal devices, schematic,
+reltol 1e-4). The table gives HRS in kOhm against that level.
+
+=========  =====  =======  ======  ======  ======
+level (V)  typ    ss_cold  ff_hot  sf_hot  fs_hot
+=========  =====  =======  ======  ======  ======
+VDD        83.1   74.4     88.9    79.4    81.4
+1.30       85.7   82.6     88.6    85.7    86.9
+1.40       87.9   85.3     90.2    87.7    88.7
+1.50       89.7   87.5     91.6    89.3    90.0
+1.55       90.4   88.5     92.2    90.0    90.4
+1.60       91.1   89.3     92.8    90.5    90.7
+1.65       91.8   90.0     93.3    90.8    90.9
+=========  =====  =======  ======  ======  ======
+
+90 kOhm needs 1.52 V at typ, 1.39 V at ff_hot, 1.50 V at fs_hot, 1.55 V
+at sf_hot and 1.65 V at ss_cold, where it is reached with the rail
+exactly at the ceiling. The switch sets the limit. It passes the '1' as a
+source follower, and at -40 C on slow devices its threshold, raised by
+the body effect with its source near 0.8 V, leaves 0.82 V on average
+across the device with 1.65 V on its gate. The '1' node is not the limit:
+a pull-up of 1.6/0.35 in place of 0.8/0.35 held the node at 911 mV
+instead of 755 mV during RESET, and HRS moved by 0.2 kOhm. A level held
+equal at every corner would have to sit at 1.65 V at ss_cold, with
+nothing left for the generator's tolerance, the switch's mismatch or the
+edge overshoot of 1.41, so the boost was not built. Three attempts were
+recorded, each at ss_cold with nominal devices:
+
+1. The switch wordline alone, 1.30 to 1.65 V (table): 90.0 kOhm at
+   1.65 V, while v(swl0) peaked at 1.71 V on the copy's lightly loaded
+   line.
+2. A wider switch with the boost: 2.0/0.13 gives 89.8 kOhm at 1.60 V and
+   90.4 kOhm at 1.65 V, and 3.0/0.13 gives 89.9 and 90.3 kOhm. Width
+   lowers the overdrive, which counts early in the pulse while the
+   current is large. Near HRS the current is a few microamperes and the
+   drop is the threshold itself, so width buys under 1 kOhm.
+3. A negative RESET bitline with the switch wordline at 1.55 V: the RESET
+   tie's source at -0.1 V gives 90.4 kOhm and at -0.2 V 92.0 kOhm. At
+   ff_hot, with the switch wordline at VDD and the tie's source held at
+   -0.2 V through the whole bench, the switches and access devices of
+   the unselected cells conduct (gate at 0 V, source below it), and their
+   LRS devices end the bench at 35.4 kOhm instead of 17.4 kOhm. The
+   negative rail would also have to sink the RESET current of 16 columns,
+   about 1 mA at the start of each pulse.
+
+The row store_hrs stays open with 90.0 kOhm at ss_cold as its best
+figure, reached only with an ideal rail at 1.65 V. Closing it needs a
+switch that asks for less gate drive at -40 C, or a longer RESET pulse or
+a lower HRS target at ss_cold, which the specification would have to
+allow. The same sweep with cell_write's former settings (reltol 1e-3,
+largest step 20 ns) read about 1 kOhm higher (90.6 against 89.7 kOhm at
+1.50 V at typ), which matters for any figure judged this close to
+90 kOhm (1.42).
+
+1.41 Switch wordline overshoot in cell_write
+--------------------------------------------
+cell_write's row 0 held only the cell under test, so swl0 carried two
+switch gates on a driver sized for 32. As the driver turned off, the
+rising edge on its output devices' gates coupled through their overlap
+into the light line, which rose 77 mV above VDD at typ (1.277 V) before
+the NMOS pulled it down, and 45 to 65 mV above a boosted rail in the
+sweep of 1.40. The bench now loads swl0 with the switch gates of the
+other 15 cells of the row (one kit NMOS of 15 fingers) and prints the
+largest v(swl0) of the run as swl_max_v: 1.219 V at typ, 1.112 V at
+ss_cold, 1.336 V at ff_hot, 1.097 V at sf_hot and 1.093 V at fs_hot
+(nominal, schematic, with the step of 1.42). The project's row
+swl_ceiling holds it at or below 1.65 V. wl0 still
+carries one cell's access gates.
+
+1.42 cell_write stopped at every ss_cold run
+--------------------------------------------
+With reltol 1e-3 and a largest step of 20 ns, every cell_write run at
+ss_cold, nominal and all 40 seeds, stopped at 85.6 ns in the VDD ramp
+with "timestep too small" at node vdd, so write_mismatch, store_interlock
+and reset_hold had no value there. At ff_hot 5 of 40 runs stopped, and 6
+at other seeds once the switch wordline load of 1.41 was added. Run alone
+at ss_cold, the deck went through with reltol 1e-4 (37 s) and with
+reltol 1e-3 and a largest step of 1 ns or 2 ns (18 s). A transient
+iteration limit of 100, the trapezoidal method, reltol 3e-4, a 1 nF
+capacitor at VDD and a 50 ns ramp did not help. The 20 ns step also read
+hrs_min_kohm 1.0 kOhm high at typ (84.1 against 83.1 kOhm with 1 ns, and
+83.05 kOhm with reltol 1e-4). The bench now gives ``.tran 0.5n ... 0 1n``,
+and a run takes 15 to 17 s at the five corners, against 11 to 12 s
+before. With it all 40 seeds at ff_hot and 35 of 40 at ss_cold run
+through, with no write failure, upset or floating switch. Seeds 3, 6,
+27, 29 and 32 at ss_cold still stop in the VDD ramp, as in 1.17.
+Halving the step to 0.5 ns at ss_cold over the same 40 seeds moved no
+count (31 seeds ran through, nine others stopped in the ramp) and
+lowered hrs_min_kohm by 0.3 kOhm in most of the 28 seeds that ran at
+both steps and by 1.3 kOhm at most.
+
 2. Run times
 ============
 
