@@ -164,7 +164,99 @@ of each.
      - Not built yet: the rule stands in the sequencer's row of the
        pending list.
 
-4. Rules measured by the kit's deck
+4. Review of the first circuit
+==============================
+
+A third round read the landed netlists, benches, notes and pending list of
+the first circuit and found eight faults (D1 to D8). The table below gives
+each with its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 6 28 26 36
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run, latest figure
+   * - D1
+     - high
+     - restore_cell's 20 ns largest step decided marginal restores
+       numerically (ss_cold, seed 7).
+     - Every step from a restore's switch-wordline rise to its end is at
+       most 1 ns (design failure notes, 1.24).
+     - restore_cell at ss_cold, 40 seeds, HRS 50 and 30 kOhm, at 1 ns and
+       at 0.5 ns: no pass or fail moved, no margin by more than 0.09 mV.
+   * - D2
+     - high
+     - The Miller-ramped header spread 3.6 to 1 over the corners and left
+       VDDA at 70% of VDD at the end of the restore at ss_cold.
+     - A reference ramp from rppd and MIM that VDDA follows through an
+       amplifier on the switch's gate (notes, 1.20 to 1.23).
+     - Header bench at five corners, HRS 50 and 85 kOhm: ramp 0.570 to
+       0.791 us, 95% within 0.972 us of pwr_en, phase margin 85 to 88
+       degrees (rows header_ramp, header_ramp_light, header_ramp_total,
+       header_stability); restore_cell's own rows restore_ramp and
+       restore_ramp_total: 0.588 to 0.785 us and at most 0.965 us.
+   * - D3
+     - high
+     - Restore decided on an eroded ratio at ss_cold: 4 of 40 seeds
+       restored wrong.
+     - Pull-up pair 0.8/0.35 (0.28 um2) and the steep ramp of D2;
+       restore_cell prints the LRS device and the ratio at the decision.
+     - restore_hrs50 at five corners, 40 seeds: no fail; least margin
+       43.0 mV (sf_hot) of 100, ratio at the decision at least 1.82.
+       The stretch row restore_hrs30 fails one seed (15) at typ, ss_cold,
+       sf_hot and fs_hot. The smallest restoring HRS per seed is not run
+       yet; it is the model bench's figure.
+   * - D4
+     - medium
+     - restore_cell's margin read at VDDA 0.4 V meant nothing at ss_cold,
+       its fail count compared q with VDD/2, and a missing t95 voided all
+       ss_cold runs.
+     - Fails from the resolved latch; the margin is the split of a cell's
+       nodes when their sum reaches 100 mV; t95 and the ramp figures may
+       fail alone (notes, 1.24).
+     - The least margin over the 40 seeds marks the one seed that fails
+       at HRS 30 kOhm, at every corner.
+   * - D5
+     - medium
+     - A fixed-ratio switch-wordline boost cannot serve both supply ends.
+     - None built: a sweep of the switch-wordline level and three attempts
+       show 90 kOhm in 12 ns out of reach at ss_cold under 1.65 V
+       (notes, 1.40).
+     - store_hrs stays open, best 90.0 kOhm at ss_cold with an ideal
+       1.65 V rail; cell_write at every corner prints swl_max_v
+       (1.337 V at most).
+   * - D6
+     - medium
+     - Overlapping nv_set and nv_reset opened a switch on a floating
+       bitline.
+     - A pulse counts only while the other is low, and swlen opens only
+       under the lone pulse's buffered tie (notes, 1.26).
+     - cell_write's third store overlaps the pulses by 1 ns; row
+       store_interlock (float_ns) at 0 over 40 seeds at every corner;
+       1.08 ns with the old control.
+   * - D7
+     - medium
+     - CI took about 560 core-minutes, beyond a 2-core machine's
+       120 minutes.
+     - restore_cell, cell_write and sa_offset made cheaper (notes, 1.25
+       to 1.28); the cycle benches' cost found and cut (notes, section 2).
+     - .ci/run under /usr/bin/time (notes, section 2).
+   * - D8
+     - low
+     - Kit paths in benches, a bench in no configuration, sa_offset
+       without the column's drains, the turn-on undershoot and the
+       bitline dip after sae.
+     - Kit paths removed; periphery_check removed; sa_offset carries the
+       column's drains; undershoot removed by the header (notes, 1.23);
+       dip traced (notes, 1.19).
+     - Header bench: VDDA no lower than -1.3 mV at turn-on; read bench
+       copy: the '1' node droops 5 mV at ss_cold under the dip.
+
+5. Rules measured by the kit's deck
 ===================================
 
 The specification asks for the kit's rules LU.b (N+ within 20 um of a
@@ -175,7 +267,7 @@ check that the sign-off makes. The tile is not drawn yet, so neither rule
 has been run on this design: the tile layout and the planted wide-line
 spacing fault stand on the pending list.
 
-5. Runs
+6. Runs
 =======
 
 The figures above come from these runs, all on the schematic, on
