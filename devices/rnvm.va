@@ -26,14 +26,16 @@ module rnvm_va(p, n, s);
   // the slope it adds to the rate is bounded whatever the width
   parameter real iband  = 1e-11     from (0:inf);
 
-  real x, xc, r, iset, toset, window, rate, running, x0;
+  real x, r, iset, toset, window, rate, running, x0;
 
   analog begin
-    // state and resistance
+    // state and resistance. The window below keeps x within [0, 1]; a clamp
+    // here would put every device, started at a bound, on its kink, where
+    // Newton fails as the supply rises. The floor at half of ron only guards
+    // against a wild Newton iterate.
     x0 = (roff - r0) / (roff - ron);
     x  = V(s);
-    xc = min(max(x, 0.0), 1.0);
-    r  = ron * xc + roff * (1.0 - xc);
+    r  = max(ron * x + roff * (1.0 - x), 0.5 * ron);
     I(p, n) <+ V(p, n) / r;
 
     // Biolek window: the bound the state runs toward closes, the other stays

@@ -138,11 +138,10 @@ def meas_value(log, name, path):
 
 
 def resistance_kohm(state, name):
-    # The model clamps the state to 0..1 for its resistance, so a small
-    # overshoot of the integrated state is clamped here too.
+    # As in the model, a small overshoot of the state past a bound is not
+    # clamped; a state far outside 0 to 1 means a broken run.
     if not -0.05 <= state <= 1.05:
         raise MeasureError(f"{name}: state {state:g} is outside 0 to 1")
-    state = min(max(state, 0.0), 1.0)
     return RON_KOHM * state + ROFF_KOHM * (1.0 - state)
 
 

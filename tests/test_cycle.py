@@ -133,6 +133,13 @@ def test_worst_in_either_order(case, capsys, key):
         assert figures[name] == pytest.approx(EXPECTED[name], rel=1e-5), name
 
 
+def test_overshoot_is_not_clamped(case, capsys):
+    # hrs device at x = 1.02 after store reads 8.2 kOhm, as the model gives it
+    edit_text(case / "run.log", "store_r03c01r       =  1.000000e-01",
+              "store_r03c01r       =  1.020000e+00")
+    assert figures_of(case, capsys)["hrs_min_kohm"] == pytest.approx(8.2, rel=1e-5)
+
+
 def test_smaller_store_alone(case, capsys):
     edit_schedule(case, lambda schedule: schedule["stores"].pop())
     assert figures_of(case, capsys)["store_pj"] == pytest.approx(48.0, rel=1e-5)
