@@ -251,6 +251,60 @@ such reads, but a 340 mV dip on the bitline of the
 cell's '1' side costs read-disturb margin. Its cause has not been traced
 yet; it is left open with the sense amplifier's next revision.
 
+1.30 Cycle run time went into the edges, not the quiet stretches
+------------------------------------------------------------------
+A cycle run at typical took 1160 to 1180 s on one thread against a budget
+of 10 minutes. A copy of cycle_checker that stops at each phase boundary
+and prints ngspice's ``rusage`` (section 2.1) showed that the 64 accesses
+took 770 s and the store 290 s, while the whole power cycle from pwr_en low
+to the end of the restore, with its 1 ns steps through the power-off and
+the hold, took 93 s. An iteration costs 20 ms, nine tenths of it in the
+device loads, and every clock, address or pulse edge took 30 to 45 time
+points of 20 to 50 ps for about a nanosecond. The cause is the charge
+floor of the step control (chgtol, 1e-14 C by default), below the charge of
+every small node of the periphery. A larger step through the quiet
+stretches would save little, and the way to get it was checked and
+dropped: a source with breakpoints every 1 ns in a window gave 4.5 time
+points per ns against 1 with a 1 ns largest step, since ngspice cuts the
+step to a tenth after each breakpoint.
+A floor of 1e-13 C takes an access from 490 to 300 iterations, but over
+the store it eroded the LRS devices of the words stored first (lrs_max
+11.18 kOhm against 10.44 kOhm, store_hrs unchanged), so it is not used
+where a memristor state is judged. The decks now raise the floor to
+1e-13 C for the accesses before the store and the reads after the restore,
+where only bits are judged, and set it back to the default from 10 ns
+before the store to the first read after the restore. The control block
+switches it at those two times, and the memristor states are measured
+there, since a stop in the run voids ``.meas`` lines. At typical the
+figures are those of the old deck within 0.2% (section 2.1), except
+store_pj (55.6 against 58.1 pJ), which moves by as much with the step
+alone: 57.6 pJ with the largest step halved, and 56.0 against 58.1 pJ in
+1.14. With the largest step halved no bit and no other figure moved by
+more than 0.3%. The run takes 943 s against 1160 s. The budget of
+10 minutes is still missed: the store and the writes after it, at the
+accuracy that the memristor states need, take about 470 s alone.
+
+1.31 Memristor clamp on the kink where every device starts
+-----------------------------------------------------------
+The model clamped its state to [0, 1] with min and max before it computed
+the resistance, and every device of the benches starts at a bound, on the
+kink of the clamp. Together with the header's rhigh, this stopped runs
+with "timestep too small" at node vdd (1.17): without the clamp, 19 of the
+28 stopped cell_write runs went through. The clamp is gone: the window
+alone keeps the state within [0, 1], since it closes at the bound that the
+state runs toward, and a floor of half of Ron guards the resistance
+against a wild Newton iterate. SET and RESET times at 1.2 V are unchanged
+(19.0 and 8.0 ns), as are the store figures of cycle_checker at typical
+(hrs_min_kohm 84.90, lrs_max_kohm 10.44 to the last digit, run to the end
+of the store). With the old model and the raised charge floor, a run of cycle_checker
+ended early, at 266 ns in the reads before the store; with the new model
+it went through.
+The fs_hot run of cycle_inverse, which had stopped at VDD rise, went
+through with the new model and the deck of 1.30 (907 s): restore_errors 0,
+lrs_max_kohm 10.39, ramp_us 0.449. The header's rhigh did not stop it.
+The stopped cell_write and restore_cell runs of 1.17 have not been run
+again with the new model.
+
 2. Run times
 ============
 
@@ -273,6 +327,98 @@ cycle run on one thread, and CI at most 100 minutes, aiming at 30.
   not been run whole since, and restore_cell was run alone instead.
 
 The whole CI run is within the 100-minute budget but well above the aim of
-30 minutes, and this is recorded as a miss of the aim. The cycle runs at five corners are the most of it; the way down
-lies in their step control, since the power-off and the hold after the
-ramp, where nothing moves, now take steps of at most 1 ns.
+30 minutes, and this is recorded as a miss of the aim. The design review
+(D7) has since set CI at most 240 core-minutes and a cycle run at most
+10 minutes on one thread.
+
+2.1 Cycle run by phase
+----------------------
+The table below gives the cost of each phase of cycle_checker at typical,
+on the schematic, with the old deck (1 ns largest step, default charge
+floor) and the clamped memristor model. The run was a copy of the deck
+that stops at each boundary and prints ``rusage``; it took 1181 s. Time
+points include the rejected ones, which are counted apart.
+
+=========================  ============  ======  ==========  ======  ========
+Phase                      ns            s       iterations  points  rejected
+=========================  ============  ======  ==========  ======  ========
+operating point, idle      0-20          27.4    411         32      0
+write checkerboard         20-180        183.0   8332        2033    348
+read                       180-340       200.7   9931        2368    503
+store, 16 words            340-1060      286.5   13909       3558    467
+write inverse              1060-1220     181.7   8435        2044    352
+pwr_en low, VDD fall       1220-1330     10.2    522         173     17
+VDD off                    1330-1530     9.0     427         203     0
+VDD rise                   1530-1540     2.6     121         20      4
+wait, nv_restore           1540-1690     10.5    466         195     9
+header ramp                1690-2400     32.3    1532        730     3
+hold after the ramp        2400-2890     22.3    993         493     0
+idle                       2890-2910     6.5     279         75      13
+read after restore         2910-3080     201.9   10035       2415    531
+whole run                  0-3080        1174.5  55393       14339   2247
+=========================  ============  ======  ==========  ======  ========
+
+An iteration costs 20 to 23 ms in the transient, of which the device loads
+take nine tenths, and 67 ms in the operating point. The runs that set the
+charge floor by phase (1.30) are listed below, each at typical on one
+thread.
+
+=====================================================  ======  ==========
+Run                                                    s       lrs_max
+=====================================================  ======  ==========
+old deck, old model (signoff sim)                      1160    10.44
+floor 1e-13 C everywhere, new model (signoff sim)      788     11.17
+floor 1e-13 C to 1040 ns, new model, to 1065 ns        470     11.18
+floor 1e-13 C to 330 ns, new model, to 1065 ns         579     10.44
+default floor, new model, to 1065 ns                   703     10.44
+committed deck, new model (signoff sim)                943     10.44
+=====================================================  ======  ==========
+
+The figures of cycle_checker at typical from the whole runs are compared
+below: the old deck with the old model, the committed deck with the new
+model, and the same with a largest step of 0.5 ns over the whole cycle,
+which halves it in the restore window and in every store pulse.
+
+==================  ========  =========  ===========
+Figure              old deck  committed  step 0.5 ns
+==================  ========  =========  ===========
+errors              0         0          0
+restore_errors      0         0          0
+store_pj            58.09     55.59      57.64
+ramp_us             0.5342    0.5342     0.5342
+ramp_total_us       0.6277    0.6277     0.6277
+hrs_min_kohm        84.90     85.04      84.81
+lrs_max_kohm        10.44     10.44      10.43
+lrs_after_kohm      35.23     35.22      35.19
+hrs_after_min_kohm  99.51     99.51      99.51
+run time, s         1160      943        993
+==================  ========  =========  ===========
+
+2.2 Cost of CI by bench
+-----------------------
+The table below gives each bench's runs in one CI run (corners, samples
+and points of its rows in signoff/nvsram.toml and the limits it includes,
+rows of one bench at one corner, sample and point sharing a run), the time
+of one run at typical without mismatch (``signoff sim ... --corner typ
+--samples 0``, wall time on one thread), and the core-minutes that
+follow. The planted fault reruns sa_offset's row at every corner.
+
+==============  =====================================  ======  ============
+Bench           runs in CI                             s       core-minutes
+==============  =====================================  ======  ============
+cycle_checker   5 corners                              943     79
+cycle_inverse   5 corners                              906     76
+read            5 corners                              93      7.7
+restore_cell    5 corners x 40 seeds x 2 HRS values    21      139
+cell_write      5 corners x 40 seeds                   25      84
+sa_offset       5 corners x 40 seeds, and the fault    9.8     65
+snm             5 corners x 40 seeds at 1.08 V         1.3     4.3
+all                                                            455
+==============  =====================================  ======  ============
+
+Corners and mismatch samples move these times, so the figures are an
+estimate of CI, not a measurement of it. On two cores the cell benches
+with 40 seeds (restore_cell, cell_write and sa_offset with its fault,
+288 core-minutes) cost more than the ten cycle runs (155), and CI stays
+above 240 core-minutes even with cycle runs of 10 minutes. On two cores
+the whole takes about 230 minutes.
