@@ -179,7 +179,7 @@ def macro(r0):
     ports = (["vdd", "0", "clk", "we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
              + [f"q{bit}" for bit in range(BITS)] + ["nv_store", "nv_set", "nv_reset", "nv_restore", "pwr_en"])
     lines = ["* macro", "xdut " + " ".join(ports) + f" nvsram r0={r0:g}", "", "* latches start at 0"]
-    nodes = [f"v(xdut.xarray.xt{row // 4}_{column // 4}.xc{row % 4}_{column % 4}.q)=0"
+    nodes = [f"v(xdut.xarray.xt{row // 4}_{column // 4}.xc{row % 4}_{column % 4}_q)=0"
              for row in range(WORDS) for column in range(BITS)]
     lines += [".ic " + " ".join(nodes[index:index + 4]) for index in range(0, len(nodes), 4)]
     return lines
@@ -234,8 +234,8 @@ def cycle_deck(name, pattern, other, r0):
                 measures.append(f"meas tran restore_r{row:02d}c{column:02d}{side} find {state(row, column, side)} at={restored:g}n")
     kept = ([f"v(q{bit})" for bit in range(BITS)] + ["v(vdd)", "v(xdut.vdda)", "i(vsupply)", "v(pwr_en)"]
             + [state(row, column, side) for row in range(WORDS) for column in range(BITS) for side in "lr"])
-    probes = ["v(xdut.xarray.xt0_0.xc0_0.q)", "v(xdut.xarray.xt0_0.xc0_0.qb)",
-              "v(xdut.xarray.xt0_0.xc0_1.q)", "v(xdut.xarray.xt0_0.xc0_1.qb)", "v(xdut.bl0)"]
+    probes = ["v(xdut.xarray.xt0_0.xc0_0_q)", "v(xdut.xarray.xt0_0.xc0_0_qb)",
+              "v(xdut.xarray.xt0_0.xc0_1_q)", "v(xdut.xarray.xt0_0.xc0_1_qb)", "v(xdut.bl0)"]
     lines += ["", ".save " + " ".join(kept[:20] + probes)]
     lines += [".save " + " ".join(kept[index:index + 8]) for index in range(20, len(kept), 8)]
     lines += ["", "* max step 1 ns: with 2 ns, Newton fails at VDD rise as the periphery wakes",
