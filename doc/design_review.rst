@@ -225,7 +225,7 @@ each with its fix and the test or run that covers it.
      - A fixed-ratio switch-wordline boost cannot serve both supply ends.
      - None built: a sweep of the switch-wordline level and three attempts
        show 90 kOhm in 12 ns out of reach at ss_cold under 1.65 V
-       (notes, 1.40).
+       (notes, 1.29).
      - store_hrs stays open, best 90.0 kOhm at ss_cold with an ideal
        1.65 V rail; cell_write at every corner prints swl_max_v
        (1.337 V at most).

@@ -387,12 +387,12 @@ cell_write spent most of its time in the writes and stores with reltol
 column and the cell's column. With reltol 1e-3 a run takes 13 s at
 typical; write_fails stays 0, flip_ps moves by 2 ps, the '1' node's least
 level in RESET by 3 mV and hrs_min_kohm by 1.5% (one nominal run each way).
-The 20 ns largest step it kept then stopped every ss_cold run (1.42).
+The 20 ns largest step it kept then stopped every ss_cold run (1.31).
 VDDA now comes from VDD through the header's 4 Ohm
 on-resistance, since the header's ramp is judged in its own bench and in
 restore_cell.
-1.40 RESET to 90 kOhm out of reach at ss_cold under the 1.65 V ceiling
------------------------------------------------------------------------
+1.29 RESET to 90 kOhm out of reach at ss_cold under the 1.65 V ceiling
+----------------------------------------------------------------------
 The boosted switch wordline of 1.5 was sized first from a sweep. A copy of
 cell_write, not committed, drove the switch wordline of row 0 from an ideal
 rail at the swept level through an ideal level shift, and read
@@ -421,7 +421,7 @@ a pull-up of 1.6/0.35 in place of 0.8/0.35 held the node at 911 mV
 instead of 755 mV during RESET, and HRS moved by 0.2 kOhm. A level held
 equal at every corner would have to sit at 1.65 V at ss_cold, with
 nothing left for the generator's tolerance, the switch's mismatch or the
-edge overshoot of 1.41, so the boost was not built. Three attempts were
+edge overshoot of 1.30, so the boost was not built. Three attempts were
 recorded, each at ss_cold with nominal devices:
 
 1. The switch wordline alone, 1.30 to 1.65 V (table): 90.0 kOhm at
@@ -448,30 +448,30 @@ a lower HRS target at ss_cold, which the specification would have to
 allow. The same sweep with cell_write's former settings (reltol 1e-3,
 largest step 20 ns) read about 1 kOhm higher (90.6 against 89.7 kOhm at
 1.50 V at typ), which matters for any figure judged this close to
-90 kOhm (1.42).
+90 kOhm (1.31).
 
-1.41 Switch wordline overshoot in cell_write
+1.30 Switch wordline overshoot in cell_write
 --------------------------------------------
 cell_write's row 0 held only the cell under test, so swl0 carried two
 switch gates on a driver sized for 32. As the driver turned off, the
 rising edge on its output devices' gates coupled through their overlap
 into the light line, which rose 77 mV above VDD at typ (1.277 V) before
 the NMOS pulled it down, and 45 to 65 mV above a boosted rail in the
-sweep of 1.40. The bench now loads swl0 with the switch gates of the
+sweep of 1.29. The bench now loads swl0 with the switch gates of the
 other 15 cells of the row (one kit NMOS of 15 fingers) and prints the
 largest v(swl0) of the run as swl_max_v: 1.219 V at typ, 1.112 V at
 ss_cold, 1.336 V at ff_hot, 1.097 V at sf_hot and 1.093 V at fs_hot
-(nominal, schematic, with the step of 1.42). No row holds it yet, since
+(nominal, schematic, with the step of 1.31). No row holds it yet, since
 no boost is built and the line cannot pass VDD by more than its edges.
 wl0 still carries one cell's access gates.
 
-1.42 cell_write stopped at every ss_cold run
+1.31 cell_write stopped at every ss_cold run
 --------------------------------------------
 With reltol 1e-3 and a largest step of 20 ns, every cell_write run at
 ss_cold, nominal and all 40 seeds, stopped at 85.6 ns in the VDD ramp
 with "timestep too small" at node vdd, so write_mismatch, store_interlock
 and reset_hold had no value there. At ff_hot 5 of 40 runs stopped, and 6
-at other seeds once the switch wordline load of 1.41 was added. Run alone
+at other seeds once the switch wordline load of 1.30 was added. Run alone
 at ss_cold, the deck went through with reltol 1e-4 (37 s) and with
 reltol 1e-3 and a largest step of 1 ns or 2 ns (18 s). A transient
 iteration limit of 100, the trapezoidal method, reltol 3e-4, a 1 nF
@@ -487,8 +487,8 @@ count (31 seeds ran through, nine others stopped in the ramp) and
 lowered hrs_min_kohm by 0.3 kOhm in most of the 28 seeds that ran at
 both steps and by 1.3 kOhm at most.
 
-1.30 Cycle run time went into the edges, not the quiet stretches
-------------------------------------------------------------------
+1.32 Cycle run time went into the edges, not the quiet stretches
+----------------------------------------------------------------
 A cycle run at typical took 1160 to 1180 s on one thread against a budget
 of 10 minutes. A copy of cycle_checker that stops at each phase boundary
 and prints ngspice's ``rusage`` (section 2.1) showed that the 64 accesses
@@ -520,8 +520,8 @@ more than 0.3%. The run takes 943 s against 1160 s. The budget of
 10 minutes is still missed: the store and the writes after it, at the
 accuracy that the memristor states need, take about 470 s alone.
 
-1.31 Memristor clamp on the kink where every device starts
------------------------------------------------------------
+1.33 Memristor clamp on the kink where every device starts
+----------------------------------------------------------
 The model clamped its state to [0, 1] with min and max before it computed
 the resistance, and every device of the benches starts at a bound, on the
 kink of the clamp. Together with the header's rhigh, this stopped runs
@@ -536,7 +536,7 @@ of the store). With the old model and the raised charge floor, a run of cycle_ch
 ended early, at 266 ns in the reads before the store; with the new model
 it went through.
 The fs_hot run of cycle_inverse, which had stopped at VDD rise, went
-through with the new model and the deck of 1.30 (907 s): restore_errors 0,
+through with the new model and the deck of 1.32 (907 s): restore_errors 0,
 lrs_max_kohm 10.39, ramp_us 0.449. The header's rhigh did not stop it.
 The stopped cell_write and restore_cell runs of 1.17 have not been run
 again with the new model.
@@ -596,7 +596,7 @@ whole run                  0-3080        1174.5  55393       14339   2247
 
 An iteration costs 20 to 23 ms in the transient, of which the device loads
 take nine tenths, and 67 ms in the operating point. The runs that set the
-charge floor by phase (1.30) are listed below, each at typical on one
+charge floor by phase (1.32) are listed below, each at typical on one
 thread.
 
 =====================================================  ======  ==========
