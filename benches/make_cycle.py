@@ -195,24 +195,6 @@ def header(title, text, options=()):
             ".option reltol=1e-3 klu", *options, ""]
 
 
-# charge floor of the step control, C
-LOOSE_CHGTOL = 1e-13
-STRICT_CHGTOL = 1e-14
-
-# The time of a cycle run goes into the edges of its 64 accesses and 32 store
-# pulses, where the default charge floor of the step control held every small
-# node to steps of 20 to 50 ps. The floor is raised only where bits alone are
-# judged; the control block sets it back to the default for the stretches
-# whose memristor states and store energy are judged.
-CYCLE_OPTIONS = ["* charge floor raised where only bits are judged (control block below)",
-                 f".option chgtol={LOOSE_CHGTOL:g}"]
-
-
-def strict_window(program):
-    """From 10 ns before the store to the first read after the restore."""
-    return program.store_start - 10, program.restore_end + 20
-
-
 def state(row, column, side):
     return f"v(xdut.xarray.xm{row}_{column}{side}.s)"
 
@@ -223,7 +205,7 @@ def cycle_deck(name, pattern, other, r0):
     lines = header(f"{name}.sp : whole power cycle of the macro, {words}",
                    [f"Every memristor starts at {r0 / 1e3:g} kOhm. Write and read the pattern, store all",
                     "16 words, write the opposite pattern, cut VDD for 200 ns, bring it back with",
-                    "pwr_en low, restore by the header ramp and read every word again."], CYCLE_OPTIONS)
+                    "pwr_en low, restore by the header ramp and read every word again."], [])
     lines += supply_lines(program) + [""] + stimulus(program) + [""] + macro(r0) + [""]
     stored, restored = program.store_end - 0.5, program.restore_end + 15
     measures = []
@@ -241,12 +223,7 @@ def cycle_deck(name, pattern, other, r0):
     lines += ["", "* max step 1 ns: with 2 ns, Newton fails at VDD rise as the periphery wakes",
               f".tran 0.1n {program.time:g}n 0 1n", "",
               "* quit ends the batch run here: without it ngspice -b runs the .tran again",
-              ".control",
-              "* default charge floor from the store to the end of the restore; the",
-              "* memristor states are measured here since a stop would void .meas lines",
-              *[f"stop when time = {bound:g}n" for bound in strict_window(program)], "run",
-              f"option chgtol={STRICT_CHGTOL:g}", "resume",
-              f"option chgtol={LOOSE_CHGTOL:g}", "resume", "",
+              ".control", "run", "",
               *measures, "",
               "set wr_singlescale", "set wr_vecnames",
               "wrdata cycle.txt " + " ".join(kept[:20]),

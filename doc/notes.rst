@@ -541,6 +541,20 @@ lrs_max_kohm 10.39, ramp_us 0.449. The header's rhigh did not stop it.
 The stopped cell_write and restore_cell runs of 1.17 have not been run
 again with the new model.
 
+1.34 Raised charge floor stopped the cycle runs on the extracted tile
+---------------------------------------------------------------------
+With the tile's extracted netlist in the macro, both cycle benches at
+typical stopped with "timestep too small" at node vdd during the reads
+before the store (296 ns in cycle_checker, 306 ns in cycle_inverse), where
+the decks of 1.32 ran with the charge floor raised to 1e-13 C. The same
+deck on the tile's schematic, and the extracted tile with the default
+floor, both ran past that point; the earlier header did not change the
+stop. The extracted tile adds small wiring capacitances that the raised
+floor no longer holds to short steps. The decks now keep the default
+floor for the whole cycle. A cycle run then costs about as much as before
+1.32 (about 19 minutes on one thread at typical), which is recorded in
+section 2 as a miss of the cycle-run budget.
+
 2. Run times
 ============
 
