@@ -555,6 +555,45 @@ floor for the whole cycle. A cycle run then costs about as much as before
 1.32 (about 19 minutes on one thread at typical), which is recorded in
 section 2 as a miss of the cycle-run budget.
 
+1.35 Tile layout: rule failures on the way, and its area
+--------------------------------------------------------
+The tile (layout/rnv8t_tile.py) was drawn twice. The first cut placed the
+switch transistors in a row of their own and the cross-coupling's gate
+contacts side by side between the inverters; it was clean after four
+fixes found by the kit's deck: a pull-up gate end cap of 0.10 um where
+its 0.35 um length needs 0.18 um (Gat.c), the notch this then left beside
+the gate-contact pad (Gat.b), two tie contact columns 0.12 um apart
+(Cnt.b), and a contact column centred off the 5 nm grid. It measured
+2.85 x 5.60 um a cell and 286.7 um2 a tile. The second layout puts each
+switch in line with its access device on one vertical strip that runs on
+into the pull-down, shares the bitline contact with the mirrored row, and
+runs the wordline poly across the strips. Its own failures were a Metal1
+pad under its area rule (M1.d), bitline vias without Metal2 end caps at
+the tile's edges (M2.c1, V2.c1), a switch-wordline via past the Metal3
+line (M3.c1), pull-ups 0.305 um inside an NWell that stopped at the cell
+edge (NW.c), 0.22 um of diffusion beside a pull-down gate (Act.c) and a
+wordline tie pad 0.185 um from a bitline (M2.b). The cell is now
+2.40 x 4.11 um (9.86 um2) and the tile 10.50 x 16.44 um (172.6 um2, 178.3
+um2 as signoff measures it), against the plan's 6 um2 and 150 um2. The
+height is set by the pull-down's 1.6 um, the NWell spacing (0.62 um), the
+pull-up's 0.8 um and the end caps; the width by the contact pitch of the
+bitline contact, switch gate and pull-down drain. Smaller devices or the
+kit's SRAM rule set would be needed, and neither was tried.
+
+1.36 cell_write lost runs to its operating point
+-------------------------------------------------
+Powering up inside the run left the column's 16 latches to resolve from
+balance together as VDD rose, and 5 of 40 runs at ss_cold stopped there
+with "timestep too small" at node vdd, with the memristor clamp of 1.33
+removed as well. The bench now starts with the supply up. Its operating
+point then failed (gmin and source stepping, NaN on every node) in 3 of 40
+ss_cold runs, in 1 of 40 with every cell latch given by .ic, and in 4 of
+200 runs at the five corners with the store phase latch given too. With
+the supplies given as well, 198 of 200 runs go through: ss_cold seed 30
+still finds no operating point, and typ seed 35 stops with "timestep too
+small" at pwr_en's rise (300 ns). Neither has been traced further, and
+the three rows on cell_write stay open for these two runs.
+
 2. Run times
 ============
 
