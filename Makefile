@@ -51,12 +51,12 @@ netlists:
 
 # whole power cycle at typical, and the restore plot from that run: word 0
 # holds 0xAAAA, so bit 1 restores a '1' and bit 0 a '0'; pwr_en rises at
-# 1690 ns and the restore ends at 2890 ns
+# 1770 ns and the restore ends at 2970 ns
 cycle: all
 	$(SIGNOFF) sim signoff/nvsram.toml cycle_checker --corner typ --samples 0 \
 		--out $(CYCLE_OUT)
 	$(PYTHON) -m nvsram.plot_restore $(CYCLE_RUN)/restore.txt doc/restore_typ.png \
-		--run "cycle_checker, typ, schematic" --from-ns 1650 --to-ns 2900 \
+		--run "cycle_checker, typ, schematic" --from-ns 1730 --to-ns 2980 \
 		--vdda "v(xdut.vdda)" \
 		--q1 "v($(CELL).xc0_1_q)" --qb1 "v($(CELL).xc0_1_qb)" \
 		--q0 "v($(CELL).xc0_0_q)" --qb0 "v($(CELL).xc0_0_qb)" --bitline "v(xdut.bl0)"

@@ -22,7 +22,7 @@ SET_SLOT = 29.0       # one word's SET: address, 25 ns, gap
 RESET_NS = 12.0
 SET_NS = 25.0
 OFF_LEAD = 100.0      # pwr_en low before VDD falls
-VDD_EDGE = 10.0
+VDD_EDGE = 50.0
 VDD_OFF = 200.0
 RESTORE_WAIT = 100.0  # VDD up with pwr_en low before the restore
 RESTORE_LEAD = 50.0   # nv_restore before pwr_en
@@ -220,8 +220,9 @@ def cycle_deck(name, pattern, other, r0):
               "v(xdut.xarray.xt0_0.xc0_1_q)", "v(xdut.xarray.xt0_0.xc0_1_qb)", "v(xdut.bl0)"]
     lines += ["", ".save " + " ".join(kept[:20] + probes)]
     lines += [".save " + " ".join(kept[index:index + 8]) for index in range(20, len(kept), 8)]
-    lines += ["", "* max step 1 ns: with 2 ns, Newton fails at VDD rise as the periphery wakes",
-              f".tran 0.1n {program.time:g}n 0 1n", "",
+    lines += ["", "* max step 0.5 ns: Newton failed at VDD rise with 2 ns on the schematic tile,",
+              "* and with 1 ns on the extracted one, as the periphery wakes",
+              f".tran 0.1n {program.time:g}n 0 0.5n", "",
               "* quit ends the batch run here: without it ngspice -b runs the .tran again",
               ".control", "run", "",
               *measures, "",

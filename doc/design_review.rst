@@ -11,7 +11,8 @@ Design review of the plan
 
 The plan of the macro was reviewed in two rounds by reading, before any
 circuit existed. The first round found seven faults (R1 to R7); a second
-round found four cases (C1 to C4). Each is entered below with its
+round found four cases (C1 to C4). A third round read the first circuit
+and found eight more (D1 to D8). Each is entered below with its
 severity, the failing case, the fix that was made and the test or run that
 covers it, with its latest figure. Figures are from the schematic and name
 the run that made them; a run at "every corner" is the full sign-off run
@@ -263,9 +264,12 @@ The specification asks for the kit's rules LU.b (N+ within 20 um of a
 substrate tie) and the wide-line spacing rules (Metal1 to TopMetal2) to be
 measured as well. signoff's DRC check runs the kit's KLayout deck, which
 holds both in its latch-up and metal rule sections; the project writes no
-check that the sign-off makes. The tile is not drawn yet, so neither rule
-has been run on this design: the tile layout and the planted wide-line
-spacing fault stand on the pending list.
+check that the sign-off makes. The drawn tile answers for them by design:
+a substrate tie and an NWell tie in every cell row, and supply rails on
+Metal3 at least 0.31 um from their neighbours. The tile passes the deck
+with zero errors, and the planted fault (a patch that widens the VSS rail
+to 0.22 um from the wordline) fails it on M3.e, the Metal3 wide-line rule,
+as the tile configuration's fault check shows.
 
 6. Runs
 =======

@@ -594,6 +594,19 @@ still finds no operating point, and typ seed 35 stops with "timestep too
 small" at pwr_en's rise (300 ns). Neither has been traced further, and
 the three rows on cell_write stay open for these two runs.
 
+1.37 Cycle runs stopped at VDD rise on the extracted tile
+---------------------------------------------------------
+In the CI run of this state, cycle_inverse at typ and at ss_cold stopped
+at 1.534 and 1.536 us with "timestep too small" at node vdd, as VDD rose
+in 10 ns and the periphery woke, the failure of 1.14 that a 1 ns largest
+step had cured on the schematic tile. Run alone to 1.7 us at typ, the
+deck went through with a largest step of 0.5 ns, and also with VDD rising
+in 50 ns at 1 ns steps. The decks now take both: VDD falls and rises in
+50 ns, as a power-management supply does, and the largest step is
+0.5 ns, which costs about 5% of a run (1.32's table: 993 against 943 s).
+The schedule moves by 80 ns: pwr_en rises at 1770 ns and the restore ends
+at 2970 ns.
+
 2. Run times
 ============
 
