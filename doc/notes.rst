@@ -607,6 +607,23 @@ in 50 ns at 1 ns steps. The decks now take both: VDD falls and rises in
 The schedule moves by 80 ns: pwr_en rises at 1770 ns and the restore ends
 at 2970 ns.
 
+1.38 Sense-amplifier offset over its row once the column's drains came in
+--------------------------------------------------------------------------
+sa_offset's bitlines first carried the access drains of 16 cells and an
+estimated wire. With the column's idle bl_driver (precharge, equaliser,
+SET, RESET and RESTORE ties) and write_driver, and the 16 switch drains,
+on each bitline (1.27), the CI run of this state gave an offset sigma of
+13.81 mV at ff_hot against the row's 12 mV, and 10.72 to 11.95 mV at the
+other corners. Forty seeds at ff_hot gave 9.28 mV with the bench before
+the change, 11.24 mV with the switch drains alone, and 13.98 mV with all
+drains and the bench's former 5 ps step and 12 bisection steps, so the
+load and not the step moves it. The mechanism has not been traced. The
+larger bitline capacitance holds the inputs steadier against the pair's
+kickback, which alone should lower the offset, and the added devices'
+leakage mismatch at 125 C cannot act at 25 C, where the sigma rose from
+7.63 to 11.55 mV. The row stands open until the cause is found and the
+sense amplifier is resized, and the planted input-pair fault with it.
+
 2. Run times
 ============
 
