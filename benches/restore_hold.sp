@@ -48,6 +48,7 @@ vzero  zero     0 0
 * hold
 .meas tran x_hrs_before find v(xm0l.s) at={t_r1}
 .meas tran hrs_drift_pct param='((100-90*x_hrs_before) - rhrs/1e3)/(rhrs/1e3)*100'
+.meas tran hrs_drift_abs_pct param='abs(hrs_drift_pct)'
 .meas tran x_lrs_before find v(xm0r.s) at={t_r1}
 .meas tran lrs_drift_pct param='((100-90*x_lrs_before) - 10)/10*100'
 
