@@ -43,11 +43,10 @@ The table below gives the seven faults of the first round.
        by a Miller-held gate drive; nv_restore falls a fixed 1.2 us after
        pwr_en.
      - supply_ramp at every corner; restore_cell prints vdda_drop_mv at
-       the end of restore. Latest: VDDA 20.0 mV below VDD at the end of
-       restore in restore_cell and 5.2 mV in cycle_checker, at typical.
-       At ss_cold the cycle_checker's VDDA is still 121 mV short at the
-       end of restore, as its ramp takes 1.2 us there (supply_ramp_total,
-       pending).
+       the end of restore. Latest (CI run, nominal): VDDA 18.7 mV below
+       VDD at the end of restore in restore_cell at typical and 25.5 mV at
+       ss_cold, against the 27 mV budget; the header bench drops 19.8 mV
+       at 6 mA at ss_cold.
    * - R2
      - high
      - One restore tie carries the whole column, so the bitline lifts by
@@ -56,9 +55,9 @@ The table below gives the seven faults of the first round.
        the rest of the column (14 more cells, repeated instances) holding
        the opposite data.
      - restore_hrs50 with the column in place; restore_cell prints
-       bl_lift_mv. Latest: bitline lift 5.35 mV at typical (nominal);
-       restore_hrs50 met at typ, ff_hot, sf_hot and fs_hot;
-       pending at ss_cold.
+       bl_lift_mv. Latest (CI run): bitline lift during the ramp 1.8 mV at
+       typical and 2.7 mV at most (ff_hot), nominal; restore_hrs50 met at
+       every corner over 40 seeds.
    * - R3
      - high
      - Restore decides in subthreshold, where PMOS mismatch and the LRS
@@ -66,12 +65,13 @@ The table below gives the seven faults of the first round.
      - Cross-coupled PMOS pair above 0.1 um2; a ramp steep through the
        decision; memristor devices on both sides in restore_cell, which
        restores twice.
-     - restore_hrs50 and restore_hrs30 at every corner; restore_cell prints
-       fails_second and lrs_after_kohm after two restores. Latest at typical: nominal, fails_second 0, LRS
-       27.4 kOhm after the first restore and 38.8 kOhm after the second;
-       over 40 seeds, fails_second 0 and LRS up to 60.1 kOhm. The stretch
-       row restore_hrs30 misses at every corner (up to 1 fail a seed at
-       typical).
+     - restore_hrs50 and restore_hrs30 at every corner; restore_hold
+       restores twice and prints fails_second and lrs_after_kohm. Latest
+       (restore_hold at five corners, nominal): fails_second 0, LRS 28.3
+       to 41.5 kOhm after the first restore and 38.3 to 60.4 kOhm after
+       the second. restore_hrs50 met at every corner (CI run); the stretch
+       row restore_hrs30 fails seed 15 at typ, ss_cold, sf_hot and
+       fs_hot.
    * - R4
      - high
      - RESET through the NMOS switch is a source follower, so 12 ns leaves
@@ -90,17 +90,18 @@ The table below gives the seven faults of the first round.
        memristor and its off switch, which erodes HRS.
      - control takes pwr_en: while it is low, precharge is off, every
        bitline is tied to VSS and WL, SWL are low.
-     - restore_cell holds VDD up with pwr_en low for 10 us before it
-       restores, and prints hrs_drift_pct. Latest: HRS drift 0.04% at typical (nominal).
+     - restore_hold holds VDD up with pwr_en low for 10 us before it
+       restores; row hold_drift holds the HRS drift at 1% at most. Latest
+       (five corners, nominal): 0.02 to 0.20%.
    * - R6
      - medium
      - A power cycle of the whole macro costs 15 to 90 min on one thread.
      - Budget of 25 min a cycle run with ``minutes = 45``; clk low outside
        reads and writes; the planted fault aims at sa_offset.
      - One cycle_checker run at typical on one thread, and the whole CI
-       run, timed (design failure notes, section 2). Latest: cycle_checker at typical 24 minutes
-       (1443 s) on one thread; the full sign-off run 78 minutes on 8
-       cores; CI on a fresh clone 78 minutes (budget 100, aim 30).
+       run, timed (design failure notes, section 2). Latest: a cycle run
+       about 19 minutes on one thread; CI on a fresh clone 65.5 minutes
+       and 410 core-minutes on 8 cores, against 240 (D7, open).
    * - R7
      - medium
      - model_hrs cannot be met by one statistical threshold, since one
@@ -274,8 +275,8 @@ as the tile configuration's fault check shows.
 6. Runs
 =======
 
-The figures above come from these runs, all on the schematic, on
-2026-12-25:
+The figures of the first two rounds come from these runs, all on the
+schematic, on 2026-12-25:
 
 - cycle_checker and cycle_inverse at typical, one thread each
   (``signoff sim signoff/nvsram.toml cycle_checker --corner typ --samples 0``);
@@ -286,3 +287,10 @@ The figures above come from these runs, all on the schematic, on
   8 cores), which ended SIGNOFF FAIL before the pending list held its
   misses; the CI run on a fresh clone repeated it with the same figures
   and ended SIGNOFF OPEN (4672 s).
+
+The figures of the third round and the latest figures above come from the
+runs of this issue's state: the CI run on a fresh clone of commit 046fd80
+(``.ci/run``, five corners, 40 seeds where a row asks, tile extracted in
+the cycle and read benches), restore_cell at ss_cold over 40 seeds at
+1 ns and 0.5 ns steps, restore_hold at the five corners, and the header
+and sa_offset runs named in the design failure notes.

@@ -741,3 +741,42 @@ with 40 seeds (restore_cell, cell_write and sa_offset with its fault,
 288 core-minutes) cost more than the ten cycle runs (155), and CI stays
 above 240 core-minutes even with cycle runs of 10 minutes. On two cores
 the whole takes about 230 minutes.
+
+2.3 CI run of this issue's state
+--------------------------------
+``.ci/run`` on a fresh clone of commit 046fd80 with an empty HOME, under
+``/usr/bin/time``, took 65.5 minutes of wall time and 24,611 s of user plus
+system time (410 core-minutes) on this machine's 8 cores, while other runs
+shared them. Its nvsram rows took 3,335 s, the planted fault 381 s and the
+tile's configuration about 4 minutes (its bench 197 s). The budget of the
+design review (D7) is 240 core-minutes and 30 minutes of wall time, so both
+are missed, and a 2-core machine would need about 205 minutes, past CI's
+120. The cycle decks changed after that run (1.37), which adds about 5% to
+each cycle run.
+
+The table below gives the cost of each bench as it now stands: the seconds
+of one run at typical on one thread without mismatch, and the runs in one
+CI run. The cell benches were timed alone; the cycle runs are the 1160 s
+of the default charge floor in 2.1, taken for both patterns.
+
+==============  ===========================================  =====  ============
+Bench           runs in CI                                   s      core-minutes
+==============  ===========================================  =====  ============
+cycle_checker   5 corners                                    1160   97
+cycle_inverse   5 corners                                    1160   97
+read            5 corners                                    80     7
+restore_cell    5 x 40 seeds x 2 HRS values, and 5 nominal    12     82
+restore_hold    5 corners                                    60     5
+cell_write      5 corners x 40 seeds                         16     53
+sa_offset       5 x 40 seeds, and again for the fault        5      33
+snm             5 corners x 40 seeds                         1.3    4
+header, loop    10 and 5 runs                                2      1
+tile            DRC, LVS, extraction, 5 tile_cycle runs      125    12
+all                                                                 391
+==============  ===========================================  =====  ============
+
+The ten cycle runs are half of it. Their time goes into the edges of the
+64 accesses and the store (2.1); the raised charge floor that cut them by
+a fifth could not be kept on the extracted tile (1.34). The cell benches
+with 40 seeds are the other half. Neither half fits the budget alone on
+two cores, and the budget stays open on the pending list (ci_budget).
