@@ -780,3 +780,36 @@ The ten cycle runs are half of it. Their time goes into the edges of the
 a fifth could not be kept on the extracted tile (1.34). The cell benches
 with 40 seeds are the other half. Neither half fits the budget alone on
 two cores, and the budget stays open on the pending list (ci_budget).
+
+3. Crossings
+============
+
+Each block's shortest bench ran once with nominal devices at the corner
+crossings that the five sign-off corners leave out (``make crossings``,
+the configuration crossings/crossings.toml, outside CI, 2026-12-25;
+schematic throughout, the tile included). It ended SIGNOFF PASS: every
+one of its twelve rows held at every crossing, and no block was mended.
+The table below gives the figures; the fail counts of restore_cell
+(both restores) and of cell_write (writes, store upsets, floating
+switch) were 0 everywhere.
+
+=================  ======  =======  ======  ======  ======  =========
+Figure             ss_hot  sf_cold  ff_low  ss_bcs  ff_wcs  limit
+=================  ======  =======  ======  ======  ======  =========
+process            ss      sf       ff      ss      ff
+VDD (V)            1.08    1.08     1.08    1.08    1.32
+temperature (C)    125     -40      125     -40     125
+passives           typ     typ      typ     bcs     wcs
+header ramp (us)   0.714   0.669    0.734   0.568   0.843   0.5 to 1.0
+ramp, 85k (us)     0.674   0.628    0.707   0.518   0.823   0.5 to 1.0
+ramp total (us)    0.856   0.802    0.812   0.708   0.912   1.2
+phase margin       86.5    86.0     88.3    84.6    88.2    45
+read SNM (mV)      220.4   268.5    159.8   273.3   159.8   60
+sense delay (ps)   779     575      530     753     399     2000
+read access (ns)   0.971   0.741    0.617   0.952   0.452   5
+=================  ======  =======  ======  ======  ======  =========
+
+The closest figure is the header's ramp at ss with best-case passives and
+the lighter load (0.518 us against 0.5 us): slow transistors delay the
+ramp's start while the shorter RC time constant steepens it.
+

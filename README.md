@@ -47,53 +47,72 @@ Rnv8T Nonvolatile SRAM" (Asian Test Symposium 2013), sections II.B and IV.
 
 ## Results
 
-Figures on the schematic (no layout is drawn yet), from the benches named in
-the run column. "full run" is `signoff run signoff/nvsram.toml` of 2026-12-25
-at the five corners (typ 1.2 V 25 C; ss_cold 1.08 V -40 C; ff_hot 1.32 V
-125 C; sf_hot and fs_hot 1.08 V 125 C), 40 mismatch seeds where the row asks
-for them (read SNM at 1.08 V at every corner). "restore_cell sweep" is
-`signoff sim signoff/nvsram.toml restore_cell --corner
-typ,ss_cold,ff_hot,sf_hot,fs_hot --samples 40 --at rhrs=50e3,30e3`, run
-after the bench's store was brought in line with the control block (design
-failure notes, 1.18); the full run before it gave the same worst figures. The worst column is the worst value over
-every corner and seed that ran through.
+The cells are simulated from their schematics and the tile from its drawn layout: the
+cycle and read benches run on the tile's extracted netlist, the cell benches on the cell's
+schematic. The runs named in the table are these, all of 2026-12-25 at the five corners
+(typ 1.2 V 25 C; ss_cold 1.08 V -40 C; ff_hot 1.32 V 125 C; sf_hot and fs_hot 1.08 V
+125 C), with 40 mismatch seeds where a row asks for them:
+
+- "CI run": `.ci/run` on a fresh clone of commit 046fd80 (65.5 minutes, 410 core-minutes
+  on 8 cores);
+- "cycle run": `signoff sim signoff/nvsram.toml cycle_checker cycle_inverse --corner
+  typ,ss_cold,ff_hot,sf_hot,fs_hot --samples 0` on the cycle decks as committed, which
+  changed after the CI run (design failure notes, 1.37);
+- "hold run": `signoff sim signoff/nvsram.toml restore_hold` at the five corners.
+
+The worst column is the worst value over every corner and seed.
 
 | row | figure | limit | typ | worst | run | source | state |
 |---|---|---|---|---|---|---|---|
-| function_typical | cycle_checker.errors | 0 bits | 0 | - | cycle_checker, typ | schematic | met |
-| function | cycle_checker.errors | 0 bits | 0 | 0 | full run | schematic | met |
-| restore_checker | cycle_checker.restore_errors | 0 bits | 0 | 0 | full run | schematic | met |
-| restore_inverse | cycle_inverse.restore_errors | 0 bits | 0 | 0 (fs_hot run stopped) | full run | schematic | pending |
-| read_access | read.access_ns | at most 5 ns | 0.59 | 0.95 (ss_cold) | full run | schematic | met |
-| read_access_fast (stretch) | read.access_ns | at most 3.5 ns | 0.59 | 0.95 (ss_cold) | full run | schematic | met |
-| read_snm | snm.snm_mv | at least 60 mV | 227.3 (least of 40 seeds) | 179.6 (fs_hot, seed 12) | full run | schematic | met |
-| sa_offset | sa_offset.offset_mv (sigma, 40 seeds) | at most 12 mV | 7.63 | 9.28 (ff_hot) | full run | schematic | met |
-| store_energy | cycle_checker.store_pj (16 words) | at most 180 pJ | 58.1 | - | full run, typ | schematic | met |
-| supply_ramp | cycle_checker.ramp_us (5% to 95%) | 0.5 to 1.0 us | 0.536 | 0.253 (ff_hot) | full run | schematic | pending |
-| supply_ramp_total (own) | cycle_checker.ramp_total_us | at most 1.2 us | 0.629 | 1.201 (ss_cold) | full run | schematic | pending |
-| restore_hrs50 | restore_cell.fails, HRS 50 kOhm | 0 | 0 | 1 (ss_cold) | restore_cell sweep | schematic | pending |
-| restore_after_store (own) | restore_cell.fails_after_store | 0 | 0 | 1 (ss_cold) | restore_cell sweep | schematic | pending |
-| restore_hrs30 (stretch) | restore_cell.fails, HRS 30 kOhm | 0 | 1 | 2 (ss_cold) | restore_cell sweep | schematic | missed (stretch) |
-| store_hrs (own) | cycle_checker.hrs_min_kohm | at least 90 kOhm | 85.0 | 77.4 (ss_cold) | full run | schematic | pending |
-| store_lrs (own) | cycle_inverse.lrs_max_kohm | at most 11 kOhm | 10.43 | 10.43 (fs_hot run stopped) | full run | schematic | pending |
-| write_mismatch (own) | cell_write.write_fails | 0 | 0 | 0 (28 of 200 runs stopped) | full run | schematic | pending |
-| reset_hold (own) | cell_write.store_upsets | 0 | 0 | 0 (28 of 200 runs stopped) | full run | schematic | pending |
-| model_hrs | model.hrs_error_pct | at most 15% | - | - | not built | model | pending |
-| sequencer rows | seq_bench, seq_reset, seq_flow | - | - | - | not built | - | pending |
+| function_typical | cycle_checker.errors | 0 bits | 0 | - | cycle run | extracted tile | met |
+| function | cycle_checker.errors | 0 bits | 0 | 0 | cycle run | extracted tile | met |
+| restore_checker | cycle_checker.restore_errors | 0 bits | 0 | 0 | cycle run | extracted tile | met |
+| restore_inverse | cycle_inverse.restore_errors | 0 bits | 0 | INV_ERR | cycle run | extracted tile | INV_STATE |
+| read_access | read.access_ns | at most 5 ns | 0.59 | 0.95 (ss_cold) | CI run | extracted tile | met |
+| read_access_fast (stretch) | read.access_ns | at most 3.5 ns | 0.59 | 0.95 (ss_cold) | CI run | extracted tile | met |
+| restore_hrs50 | restore_cell.fails, HRS 50 kOhm | 0 | 0 | 0 | CI run | schematic | met |
+| read_snm | snm.snm_mv, least of 40 seeds | at least 60 mV | 211.4 | 140.4 (ff_hot) | CI run | schematic | met |
+| sa_offset | sa_offset.offset_mv, sigma of 40 seeds | at most 12 mV | 11.55 | 13.81 (ff_hot) | CI run | schematic | pending |
+| store_energy | cycle_checker.store_pj, one word | at most 180 pJ | 57.4 | - | cycle run | extracted tile | met |
+| supply_ramp | cycle_checker.ramp_us, 5% to 95% | 0.5 to 1.0 us | 0.607 | 0.564 (ff_hot), 0.700 (ss_cold) | cycle run | extracted tile | met |
+| restore_hrs30 (stretch) | restore_cell.fails, HRS 30 kOhm | 0 | 1 | 1 (seed 15; 0 at ff_hot) | CI run | schematic | missed (stretch) |
+| tile_function | tile_cycle.errors | 0 bits | 0 | 0 | CI run | extracted tile | met |
+| model_hrs, sequencer rows | | | - | - | not built | - | pending |
 
-Design-review figures at typical (schematic; cycle_checker at typ, and
-restore_cell at typ with nominal devices): VDDA 5.2 mV below VDD at the
-end of restore in cycle_checker and 20.0 mV in restore_cell (R1); bitline
-lift 5.35 mV during restore with the whole column in place (R2); after two
-restores without a store, fails_second 0 and LRS at up to 60.1 kOhm over 40
-seeds with HRS at 50 kOhm (R3); after a store of all 16 words, HRS at least
-85.0 kOhm and LRS at most 10.43 kOhm (R4); HRS drift 0.04% after 10 us with
-VDD up and pwr_en low (R5); one cycle run 24 minutes on one thread (R6).
-The restore, from the same cycle_checker run at typical:
+The project's own rows:
 
-![Restore at typical](doc/restore_typ.png)
+| row | figure | limit | typ | worst | run | source | state |
+|---|---|---|---|---|---|---|---|
+| supply_ramp_total | cycle_checker.ramp_total_us | at most 1.2 us | 0.714 | 0.860 (ss_cold) | cycle run | extracted tile | met |
+| store_hrs | cycle_checker.hrs_min_kohm | at least 90 kOhm | 84.7 | 75.9 (ss_cold) | cycle run | extracted tile | pending, out of reach |
+| store_lrs | cycle_inverse.lrs_max_kohm | at most 11 kOhm | 10.43 | LRS_WORST | cycle run | extracted tile | LRS_STATE |
+| restore_after_store | restore_cell.fails_after_store | 0 | 0 | 0 | CI run | schematic | met |
+| restore_ramp | restore_cell.ramp_us | 0.5 to 1.0 us | 0.661 | 0.588 (ff_hot), 0.785 (ss_cold) | CI run | schematic | met |
+| restore_ramp_total | restore_cell.ramp_total_us | at most 1.2 us | 0.782 | 0.965 (ss_cold) | CI run | schematic | met |
+| hold_drift | restore_hold.hrs_drift_abs_pct | at most 1% | 0.13 | 0.20 (ss_cold) | hold run | schematic | met |
+| header_ramp | header.ramp_us, HRS 50 kOhm | 0.5 to 1.0 us | 0.665 | 0.589 (ff_hot), 0.791 (ss_cold) | CI run | schematic | met |
+| header_ramp_light | header.ramp_us, HRS 85 kOhm | 0.5 to 1.0 us | 0.632 | 0.570 (ff_hot) | CI run | schematic | met |
+| header_ramp_total | header.ramp_total_us | at most 1.2 us | 0.786 | 0.972 (ss_cold) | CI run | schematic | met |
+| header_stability | header_loop.phase_margin_deg | at least 45 deg | 86.4 | 85.1 (ss_cold) | CI run | schematic | met |
+| write_mismatch | cell_write.write_fails | 0 | 0 | 0 in 198 of 200 runs | CI run | schematic | pending (2 runs void) |
+| reset_hold | cell_write.store_upsets | 0 | 0 | 0 in 198 of 200 runs | CI run | schematic | pending (2 runs void) |
+| store_interlock | cell_write.float_ns | 0 ns | 0 | 0 in 198 of 200 runs | CI run | schematic | pending (2 runs void) |
 
-The whole list of open items, with reasons, is signoff/pending.
+The drawn tile passes DRC and LVS; it measures 10.50 x 16.44 um (178.3 um2 as signoff
+measures it, cell 9.86 um2) with 84.6 fF of extracted wiring. At typical, read access moved
+from 0.597 ns with the schematic tile and its estimated loads to 0.591 ns on the extracted
+tile. The crossings (`make crossings`: ss 1.08 V 125 C, sf 1.08 V -40 C, ff 1.08 V 125 C,
+ss -40 C with best-case passives, ff 1.32 V 125 C with worst-case passives) meet every one
+of their twelve rows (design failure notes, section 3).
+
+The restore at ss_cold, from the cycle run (schematic cells, extracted tile), with the
+typical one beside it in doc/restore_typ.png:
+
+![Restore at ss_cold](doc/restore_ss_cold.png)
+
+The whole list of open items, with reasons, is signoff/pending. The design review and
+its latest figures are in doc/design_review.rst; design failures and run times in
+doc/notes.rst.
 
 ## Commands
 
