@@ -56,7 +56,7 @@ cycle: all
 	$(SIGNOFF) sim signoff/nvsram.toml cycle_checker --corner typ --samples 0 \
 		--out $(CYCLE_OUT)
 	$(PYTHON) -m nvsram.plot_restore $(CYCLE_RUN)/restore.txt doc/restore_typ.png \
-		--run "cycle_checker, typ, schematic" --from-ns 1730 --to-ns 2980 \
+		--run "cycle_checker, typ, schematic cells, extracted tile" --from-ns 1730 --to-ns 2980 \
 		--vdda "v(xdut.vdda)" \
 		--q1 "v($(CELL).xc0_1_q)" --qb1 "v($(CELL).xc0_1_qb)" \
 		--q0 "v($(CELL).xc0_0_q)" --qb0 "v($(CELL).xc0_0_qb)" --bitline "v(xdut.bl0)"

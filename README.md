@@ -136,9 +136,8 @@ The project needs ngspice (45), OpenVAF, KLayout's Python module under `$PYTHON_
 `patch`, Python 3 with the packages of requirements.txt (numpy, scipy, matplotlib,
 pytest), and `signoff`, the sign-off command of this machine. Both commands above install
 the Python packages and check every tool first, and stop at once with the missing one's
-name. signoff judges every row of
-the specification from the benches' figures. Its last line is the verdict: only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands on
+name. signoff judges every row of the specification from the benches' figures. Its last
+line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every check that failed stands on
 signoff/pending, with its reason and best figure.
 
 ## Folders
