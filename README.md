@@ -67,7 +67,7 @@ The worst column is the worst value over every corner and seed.
 | function_typical | cycle_checker.errors | 0 bits | 0 | - | cycle run | extracted tile | met |
 | function | cycle_checker.errors | 0 bits | 0 | 0 | cycle run | extracted tile | met |
 | restore_checker | cycle_checker.restore_errors | 0 bits | 0 | 0 | cycle run | extracted tile | met |
-| restore_inverse | cycle_inverse.restore_errors | 0 bits | 0 | INV_ERR | cycle run | extracted tile | INV_STATE |
+| restore_inverse | cycle_inverse.restore_errors | 0 bits | 0 | 0 | cycle run | extracted tile | met |
 | read_access | read.access_ns | at most 5 ns | 0.59 | 0.95 (ss_cold) | CI run | extracted tile | met |
 | read_access_fast (stretch) | read.access_ns | at most 3.5 ns | 0.59 | 0.95 (ss_cold) | CI run | extracted tile | met |
 | restore_hrs50 | restore_cell.fails, HRS 50 kOhm | 0 | 0 | 0 | CI run | schematic | met |
@@ -85,7 +85,7 @@ The project's own rows:
 |---|---|---|---|---|---|---|---|
 | supply_ramp_total | cycle_checker.ramp_total_us | at most 1.2 us | 0.714 | 0.860 (ss_cold) | cycle run | extracted tile | met |
 | store_hrs | cycle_checker.hrs_min_kohm | at least 90 kOhm | 84.7 | 75.9 (ss_cold) | cycle run | extracted tile | pending, out of reach |
-| store_lrs | cycle_inverse.lrs_max_kohm | at most 11 kOhm | 10.43 | LRS_WORST | cycle run | extracted tile | LRS_STATE |
+| store_lrs | cycle_inverse.lrs_max_kohm | at most 11 kOhm | 10.43 | 10.50 (fs_hot) | cycle run | extracted tile | met |
 | restore_after_store | restore_cell.fails_after_store | 0 | 0 | 0 | CI run | schematic | met |
 | restore_ramp | restore_cell.ramp_us | 0.5 to 1.0 us | 0.661 | 0.588 (ff_hot), 0.785 (ss_cold) | CI run | schematic | met |
 | restore_ramp_total | restore_cell.ramp_total_us | at most 1.2 us | 0.782 | 0.965 (ss_cold) | CI run | schematic | met |
