@@ -245,8 +245,10 @@ each with its fix and the test or run that covers it.
      - CI took about 560 core-minutes, beyond a 2-core machine's
        120 minutes.
      - restore_cell, cell_write and sa_offset made cheaper (notes, 1.25
-       to 1.28); the cycle benches' cost found and cut (notes, section 2).
-     - .ci/run under /usr/bin/time (notes, section 2).
+       to 1.28); where a cycle run's time goes was found (notes, 2.1), but
+       its cut could not be kept on the extracted tile (notes, 1.34).
+     - .ci/run under /usr/bin/time: 410 core-minutes and 65.5 minutes on
+       8 cores (notes, 2.3); open as ci_budget on the pending list.
    * - D8
      - low
      - Kit paths in benches, a bench in no configuration, sa_offset
