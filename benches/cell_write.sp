@@ -23,7 +23,7 @@ rsupply supply vdd 0.5
 * schedule
 * ----------------------------------------------------------------------------
 .param edge=100p
-.param t_on=200n   t_pwr=300n
+.param t_pwr=300n
 .param t_w1=400n   t_w2={t_w1+10n}  t_w3={t_w1+20n}
 .param t_s1={t_w1+30n}
 .param t_w4={t_s1+45n}
@@ -171,9 +171,8 @@ xm15r mr15 blb rnvm r0=10e3
 cw_bl  bl  0 3.2f
 cw_blb blb 0 3.2f
 
-* reltol 1e-3 halves the run against 1e-4. A largest step of 1 ns keeps it
-* there: with 20 ns every ss_cold run stopped in the VDD ramp (timestep too
-* small at node vdd) and hrs_min_kohm read 1 kOhm high at typ.
+* reltol 1e-3 halves the run against 1e-4; with it a largest step of 20 ns
+* read hrs_min_kohm 1 kOhm high at typ, so the step is 1 ns.
 .option reltol=1e-3
 .tran 0.5n {t_end} 0 1n
 

@@ -624,6 +624,18 @@ leakage mismatch at 125 C cannot act at 25 C, where the sigma rose from
 7.63 to 11.55 mV. The row stands open until the cause is found and the
 sense amplifier is resized, and the planted input-pair fault with it.
 
+1.39 Bitline dips below VSS as the restore ends (seen, not traced)
+------------------------------------------------------------------
+The restore at ss_cold from the cycle run (doc/restore_ss_cold.png) starts
+from a discharged array (VDDA, both cells' nodes and bl0 at VSS until the
+ramp) and resolves both cells by about 2.3 us. At the end of the restore
+(2.97 us), as the switch wordlines fall and the RESTORE tie lets go before
+the precharge, bl0 dips to about -0.1 V for a few nanoseconds before it
+rises to VDD. The latches are fully resolved then and keep their data, and
+no read follows within 10 ns, but the dip forward-biases the bitline's
+junctions slightly; its cause in the order of the control's edges has not
+been traced.
+
 2. Run times
 ============
 
