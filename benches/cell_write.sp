@@ -16,15 +16,18 @@
 * ----------------------------------------------------------------------------
 * supply
 * ----------------------------------------------------------------------------
+* the chip's rail: 0.5 Ohm and 100 pF of decoupling. Without the
+* capacitor the supply node alone sets the step as a column's current
+* turns on, and a run stopped there with 'timestep too small'
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
+cdecap  vdd 0 100p
 
 * ----------------------------------------------------------------------------
 * schedule
 * ----------------------------------------------------------------------------
 .param edge=100p
-.param t_pwr=300n
-.param t_w1=400n   t_w2={t_w1+10n}  t_w3={t_w1+20n}
+.param t_w1=50n    t_w2={t_w1+10n}  t_w3={t_w1+20n}
 .param t_s1={t_w1+30n}
 .param t_w4={t_s1+45n}
 .param t_s2={t_w4+10n}
@@ -59,8 +62,10 @@ vset set_in 0 pwl(0 0
 + {t_s3+13n} 0 {t_s3+13n+edge} {vdd} {t_s3+38n} {vdd} {t_s3+38n+edge} 0)
 
 * power and row select
+* pwr_en high from the start: with it low, the operating point of the
+* idle column under the RESTORE tie was not found in one ss_cold seed
 * the address stays at row 0
-vpwr pwr_in 0 pwl(0 0 {t_pwr} 0 {t_pwr+edge} {vdd})
+vpwr pwr_in 0 {vdd}
 vsel0 sel0_in 0 {vdd}
 vzero zero 0 0
 

@@ -156,6 +156,9 @@ def devices(pattern):
 def supply_lines(program):
     points = " ".join("%gn {%g*vdd}" % (time, level) for time, level in program.supply)
     return [f"vsupply supply 0 pwl({points})", "rsupply supply vdd 0.5",
+            "* the chip's rail decoupling: without it the supply node alone set the",
+            "* step as the sense amplifiers fired, and a read stopped on 'timestep too small'",
+            "cdecap vdd 0 100p",
             "* the input drivers and output loads have a supply of their own, cut with VDD,",
             "* so that the macro's supply current is its own",
             f"vdriver driver 0 pwl({points})"]

@@ -10,21 +10,21 @@
 xtail tail sae vss vss sg13_lv_nmos w=3.0u l=0.13u
 
 * input pair
-* 4 um2 each: Vt sigma of the pair's difference near 2.8 mV; long channel,
+* 6 um2 each: Vt sigma of the pair's difference near 2.3 mV; long channel,
 * so that the pair stays saturated while the bitlines fall and its gain
-* divides the latch's mismatch. 3.0/0.35 and 1.5/0.2 latch NMOS gave 17.9 mV
-* sigma at typ (design notes); this and the latch below give about 7 mV
-xin_l di_l bl  tail vss sg13_lv_nmos w=8.0u l=0.5u
-xin_r di_r blb tail vss sg13_lv_nmos w=8.0u l=0.5u
+* divides the latch's mismatch. On the column's full bitline load the latch
+* sets most of the offset (design notes)
+xin_l di_l bl  tail vss sg13_lv_nmos w=12.0u l=0.5u
+xin_r di_r blb tail vss sg13_lv_nmos w=12.0u l=0.5u
 
 * cross-coupled latch
-* 1.6 um2 NMOS and 0.8 um2 PMOS: the latch's own Vt mismatch is the second
-* source of offset, so its devices are long as well; 2:1 N to P, so that the
+* 3.2 um2 NMOS and 1.6 um2 PMOS: the latch's own Vt mismatch is the larger
+* source of offset, so its devices are long and wide; 2:1 N to P, so that the
 * NMOS pair regenerates first
-xln_l out_l out_r di_l vss sg13_lv_nmos w=4.0u l=0.4u
-xln_r out_r out_l di_r vss sg13_lv_nmos w=4.0u l=0.4u
-xlp_l out_l out_r vdd  vdd sg13_lv_pmos w=2.0u l=0.4u
-xlp_r out_r out_l vdd  vdd sg13_lv_pmos w=2.0u l=0.4u
+xln_l out_l out_r di_l vss sg13_lv_nmos w=8.0u l=0.4u
+xln_r out_r out_l di_r vss sg13_lv_nmos w=8.0u l=0.4u
+xlp_l out_l out_r vdd  vdd sg13_lv_pmos w=4.0u l=0.4u
+xlp_r out_r out_l vdd  vdd sg13_lv_pmos w=4.0u l=0.4u
 
 * precharge
 * resets all four internal nodes within the 5 ns that sae is low

@@ -636,6 +636,24 @@ no read follows within 10 ns, but the dip forward-biases the bitline's
 junctions slightly; its cause in the order of the control's edges has not
 been traced.
 
+1.40 Sense-amplifier offset: the latch, not the pair, on a full bitline
+-----------------------------------------------------------------------
+The offset sigma over its row (1.38) was traced with sa_offset's deck
+and 40 seeds at typ, one load or one size changed at a time. The
+drivers' and switch drains' own mismatch does not set it: with every
+drain removed and an 80 fF plain capacitor on each bitline in their place
+the sigma is 10.35 mV, against 7.53 mV with the 8 fF wire alone and
+11.55 mV with the full column. The bitline's capacitance raises it. The
+reading consistent with these runs, not proven, is that a heavier bitline
+holds the input pair's gates still against its kickback, so the pair's
+drains fall faster, the latch regenerates sooner and its own mismatch is
+divided by less gain. Doubling the input pair gave 10.01 mV, doubling the
+latch 8.51 mV, so the latch sets the offset. The latch is now 8.0/0.4 um
+(NMOS) and 4.0/0.4 um (PMOS) and the pair 12.0/0.5 um; with the full
+column, 40 seeds at every corner give 7.88 (typ), 7.45 (ss_cold), 9.94
+(ff_hot), 7.85 (sf_hot) and 8.27 mV (fs_hot), and the planted input-pair
+fault gives 20.6 mV at typ (signoff sim, schematic, 2026-12-25).
+
 2. Run times
 ============
 
