@@ -10,15 +10,16 @@ CYCLE_OUT := build/cycle
 CYCLE_RUN := $(CYCLE_OUT)/spec/cycle_checker/typ
 CELL := xdut.xarray.xt0_0
 
-.PHONY: all tools netlists layout layout-png cycle crossings test pytest signoff clean
+.PHONY: all tools netlists layout layout-png cycle crossings test pytest signoff clean \
+        rtl seq-bench seq-reset seq-flow
 
-all: tools build/rnvm.osdi layout
+all: tools build/rnvm.osdi layout rtl
 
 # ----------------------------------------------------------------------------
 # set-up
 # ----------------------------------------------------------------------------
 # every tool is checked before any long run starts
-TOOLS := ngspice openvaf signoff patch
+TOOLS := ngspice openvaf signoff patch iverilog vvp verilator yosys openroad
 
 tools: build/requirements.stamp
 	@for tool in $(TOOLS); do \
@@ -79,3 +80,27 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# sequencer
+# ----------------------------------------------------------------------------
+SEQ_RTL := rtl/nvsram_sequencer.sv
+SEQ_OUT ?= build/seq
+
+rtl: | tools
+	verilator --lint-only -Wall $(SEQ_RTL)
+
+# command benches: each builds from source into SEQ_OUT, so that parallel
+# runs under signoff share no file
+seq-bench:
+	mkdir -p $(SEQ_OUT)
+	iverilog -g2012 -Wall -o $(SEQ_OUT)/seq_bench.vvp $(SEQ_RTL) tb/nvsram_sequencer_tb.sv
+	vvp -n $(SEQ_OUT)/seq_bench.vvp
+
+seq-reset:
+	mkdir -p $(SEQ_OUT)
+	iverilog -g2012 -Wall -o $(SEQ_OUT)/seq_reset.vvp $(SEQ_RTL) tb/nvsram_sequencer_reset_tb.sv
+	vvp -n $(SEQ_OUT)/seq_reset.vvp
+
+seq-flow:
+	flow/run.sh $(SEQ_OUT)/flow
