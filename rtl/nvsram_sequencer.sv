@@ -1,7 +1,6 @@
 // ============================================================================
 // nvsram_sequencer.sv : store and restore sequencer of the nvsram macro
 // ============================================================================
-
 `timescale 1ns / 1ps
 
 module nvsram_sequencer (
@@ -25,154 +24,178 @@ module nvsram_sequencer (
   // --------------------------------------------------------------------------
   // timing, clk periods
   // --------------------------------------------------------------------------
-  localparam logic [10:0] RESTORE_LEAD  = 11'd50;
-  localparam logic [10:0] RESTORE_HOLD  = 11'd1200;
-  localparam logic [10:0] ADDRESS_SETUP = 11'd2;
-  localparam logic [10:0] PULSE_GAP     = 11'd2;
-  localparam logic [4:0]  SET_DEFAULT   = 5'd25;
-  localparam logic [4:0]  RESET_DEFAULT = 5'd12;
-
-  typedef enum logic [2:0] {
-    IDLE,
-    LEAD,
-    HOLD,
-    SETUP,
-    PULSE,
-    GAP,
-    OFF
-  } state_t;
-
-  localparam logic PHASE_RESET = 1'b0;
-  localparam logic PHASE_SET   = 1'b1;
-
-  state_t      state, state_next;
-  logic        phase, phase_next;
-  logic [3:0]  word, word_next;
-  logic [10:0] count, count_next;
-  logic        power_off, power_off_next;
-  logic [4:0]  set_width, set_width_next;
-  logic [4:0]  reset_width, reset_width_next;
-  logic        pwr_en_next;
-  logic        step_done;
+  localparam int         RESTORE_LEAD  = 50;
+  localparam int         RESTORE_HOLD  = 1200;
+  localparam logic [4:0] SET_DEFAULT   = 5'd25;
+  localparam logic [4:0] RESET_DEFAULT = 5'd12;
 
   // --------------------------------------------------------------------------
-  // next state
+  // timers
   // --------------------------------------------------------------------------
-  // Each step lasts count + 1 periods. The pulse widths are taken from the
-  // pins when a store begins and held to its end, so a pin that moves during
-  // a store never shortens a pulse. A width of zero selects the default
-  // (25 SET, 12 RESET) rather than a zero-width pulse or a stall, because
-  // an unloaded trim field reads zero.
-  assign step_done = (count == 11'd0);
+  // Both timers are maximal-length LFSRs (x^5 + x^3 + 1 and x^11 + x^9 + 1),
+  // so that no carry chain lies between two flops at 1 GHz. The pulse timer
+  // ends on PULSE_END and starts from a state looked up from the width. The
+  // restore timer runs once from RESTORE_START through the lead and the hold,
+  // and each end is matched two periods early in three registered groups.
+  localparam logic [4:0]  PULSE_END     = 5'b00001;
+  localparam logic [10:0] RESTORE_START = 11'h001;
 
-  always_comb begin
-    state_next       = state;
-    phase_next       = phase;
-    word_next        = word;
-    count_next       = count - 11'd1;
-    power_off_next   = power_off;
-    set_width_next   = set_width;
-    reset_width_next = reset_width;
-    pwr_en_next      = pwr_en;
+  function automatic logic [4:0] pulse_step(input logic [4:0] state);
+    return {state[3:0], state[4] ^ state[2]};
+  endfunction
 
-    case (state)
-      IDLE: begin
-        count_next = count;
-        if (store_req && pwr_en) begin
-          state_next       = SETUP;
-          phase_next       = PHASE_RESET;
-          word_next        = 4'd0;
-          count_next       = ADDRESS_SETUP - 11'd1;
-          power_off_next   = 1'b1;
-          set_width_next   = (set_cycles == 5'd0) ? SET_DEFAULT : set_cycles;
-          reset_width_next = (reset_cycles == 5'd0) ? RESET_DEFAULT : reset_cycles;
-        end else if (restore_req && !pwr_en) begin
-          state_next = LEAD;
-          count_next = RESTORE_LEAD - 11'd1;
-        end
-      end
+  function automatic logic [4:0] pulse_back(input logic [4:0] state);
+    return {state[0] ^ state[3], state[4:1]};
+  endfunction
 
-      LEAD: if (step_done) begin
-        state_next  = HOLD;
-        count_next  = RESTORE_HOLD - 11'd1;
-        pwr_en_next = 1'b1;
-      end
+  function automatic logic [10:0] restore_step(input logic [10:0] state);
+    return {state[9:0], state[10] ^ state[8]};
+  endfunction
 
-      // every restore ends with a store of all 16 words
-      HOLD: if (step_done) begin
-        state_next       = SETUP;
-        phase_next       = PHASE_RESET;
-        word_next        = 4'd0;
-        count_next       = ADDRESS_SETUP - 11'd1;
-        power_off_next   = 1'b0;
-        set_width_next   = (set_cycles == 5'd0) ? SET_DEFAULT : set_cycles;
-        reset_width_next = (reset_cycles == 5'd0) ? RESET_DEFAULT : reset_cycles;
-      end
+  function automatic logic [10:0] restore_after(input int periods);
+    logic [10:0] state = RESTORE_START;
+    for (int step = 0; step < periods; step++) state = restore_step(state);
+    return state;
+  endfunction
 
-      SETUP: if (step_done) begin
-        state_next = PULSE;
-        count_next = {6'd0, (phase == PHASE_SET) ? set_width : reset_width} - 11'd1;
-      end
+  // state of the pulse timer as the pulse begins, for widths 0 to 31
+  function automatic logic [159:0] pulse_starts();
+    logic [159:0] table_bits = '0;
+    logic [4:0]   state      = PULSE_END;
+    for (int width = 1; width < 32; width++) begin
+      state = pulse_back(state);
+      table_bits[width * 5 +: 5] = state;
+    end
+    return table_bits;
+  endfunction
 
-      PULSE: if (step_done) begin
-        state_next = GAP;
-        count_next = PULSE_GAP - 11'd1;
-      end
+  localparam logic [159:0] PULSE_START    = pulse_starts();
+  localparam logic [4:0]   PULSE_BEFORE   = pulse_back(PULSE_END);
+  localparam logic [10:0]  LEAD_MATCH     = restore_after(RESTORE_LEAD - 3);
+  localparam logic [10:0]  HOLD_MATCH     = restore_after(RESTORE_LEAD + RESTORE_HOLD - 3);
 
-      GAP: if (step_done) begin
-        word_next  = word + 4'd1;
-        count_next = ADDRESS_SETUP - 11'd1;
-        if (word != 4'd15) begin
-          state_next = SETUP;
-        end else if (phase == PHASE_RESET) begin
-          state_next = SETUP;
-          phase_next = PHASE_SET;
-        end else if (power_off) begin
-          state_next  = OFF;
-          pwr_en_next = 1'b0;
-        end else begin
-          state_next = IDLE;
-        end
-      end
-
-      // held until reset, so that VDD can be cut
-      OFF: count_next = count;
-
-      default: begin
-        state_next  = IDLE;
-        pwr_en_next = 1'b0;
-      end
-    endcase
-  end
+  // A width of zero selects the default (25 SET, 12 RESET) rather than a
+  // zero-width pulse or a stall, because an unloaded trim field reads zero.
+  function automatic logic [4:0] pulse_start(input logic [4:0] width, input logic [4:0] fallback);
+    logic [4:0] used;
+    used = (width == 5'd0) ? fallback : width;
+    return PULSE_START[used * 5 +: 5];
+  endfunction
 
   // --------------------------------------------------------------------------
-  // registers
+  // state
   // --------------------------------------------------------------------------
+  // One flop a step: idle with the array off (after reset) or on; lead and
+  // hold of the restore; arm, which raises nv_store one period before the
+  // first word is addressed; then setup, pulse and gap of every word's RESET
+  // and SET.
+  logic        idle_off, idle_on;
+  logic        lead, hold, arm, setup1, setup2, pulse, gap1, gap2;
+  logic        phase;
+  logic        power_off;
+  logic [3:0]  word, word_plus, word_next;
+  logic        last_word;
+  logic [4:0]  pulse_timer, set_start, reset_start, set_table, reset_table;
+  logic        pulse_end;
+  logic [10:0] restore_timer;
+  logic [2:0]  lead_match, hold_match;
+  logic        lead_end, hold_end;
+
+  logic        start_store, start_restore, store_done;
+
+  assign start_store   = idle_on && store_req;
+  assign start_restore = idle_off && restore_req;
+  assign store_done    = gap2 && last_word && phase;
+  assign word_next     = gap2 ? word_plus : word;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state       <= IDLE;
-      phase       <= PHASE_RESET;
-      word        <= 4'd0;
-      count       <= 11'd0;
-      power_off   <= 1'b0;
-      set_width   <= SET_DEFAULT;
-      reset_width <= RESET_DEFAULT;
+      idle_off <= 1'b1;
+      idle_on  <= 1'b0;
+      lead   <= 1'b0;
+      hold   <= 1'b0;
+      arm    <= 1'b0;
+      setup1 <= 1'b0;
+      setup2 <= 1'b0;
+      pulse  <= 1'b0;
+      gap1   <= 1'b0;
+      gap2   <= 1'b0;
     end else begin
-      state       <= state_next;
-      phase       <= phase_next;
-      word        <= word_next;
-      count       <= count_next;
-      power_off   <= power_off_next;
-      set_width   <= set_width_next;
-      reset_width <= reset_width_next;
+      idle_off <= idle_off && !restore_req;
+      idle_on  <= (idle_on && !store_req) || (store_done && !power_off);
+      lead   <= start_restore || (lead && !lead_end);
+      hold   <= (lead && lead_end) || (hold && !hold_end);
+      arm    <= start_store || (hold && hold_end);
+      setup1 <= arm || (gap2 && !store_done);
+      setup2 <= setup1;
+      pulse  <= setup2 || (pulse && !pulse_end);
+      gap1   <= pulse && pulse_end;
+      gap2   <= gap1;
+    end
+  end
+
+  // Word and phase. The widths are looked up a period before use and taken
+  // as an operation starts, then held until it ends.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase       <= 1'b0;
+      power_off   <= 1'b0;
+      word        <= 4'd0;
+      word_plus   <= 4'd1;
+      last_word   <= 1'b0;
+      set_table   <= pulse_start(SET_DEFAULT, SET_DEFAULT);
+      reset_table <= pulse_start(RESET_DEFAULT, RESET_DEFAULT);
+      set_start   <= pulse_start(SET_DEFAULT, SET_DEFAULT);
+      reset_start <= pulse_start(RESET_DEFAULT, RESET_DEFAULT);
+    end else begin
+      phase     <= phase ^ (gap2 && last_word);
+      power_off <= idle_on || (power_off && !idle_off);
+      word      <= word_next;
+      word_plus <= word + 4'd1;
+      last_word <= (word == 4'd15);
+      set_table   <= pulse_start(set_cycles, SET_DEFAULT);
+      reset_table <= pulse_start(reset_cycles, RESET_DEFAULT);
+      if (idle_on || idle_off) begin
+        set_start   <= set_table;
+        reset_start <= reset_table;
+      end
+    end
+  end
+
+  // timers; each rests at its start state while it does not run
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pulse_timer   <= pulse_start(RESET_DEFAULT, RESET_DEFAULT);
+      pulse_end     <= 1'b0;
+      restore_timer <= RESTORE_START;
+      lead_match    <= 3'b000;
+      hold_match    <= 3'b000;
+      lead_end      <= 1'b0;
+      hold_end      <= 1'b0;
+    end else begin
+      if (setup2 || pulse) pulse_timer <= pulse_step(pulse_timer);
+      else                 pulse_timer <= phase ? set_start : reset_start;
+      pulse_end <= (setup2 || pulse) && (pulse_timer == PULSE_BEFORE);
+
+      if (lead || hold) restore_timer <= restore_step(restore_timer);
+      else              restore_timer <= RESTORE_START;
+      lead_match <= {restore_timer[10:8] == LEAD_MATCH[10:8],
+                     restore_timer[7:4]  == LEAD_MATCH[7:4],
+                     restore_timer[3:0]  == LEAD_MATCH[3:0]};
+      hold_match <= {restore_timer[10:8] == HOLD_MATCH[10:8],
+                     restore_timer[7:4]  == HOLD_MATCH[7:4],
+                     restore_timer[3:0]  == HOLD_MATCH[3:0]};
+      lead_end   <= lead && (&lead_match);
+      hold_end   <= hold && (&hold_match);
     end
   end
 
   // --------------------------------------------------------------------------
   // outputs
   // --------------------------------------------------------------------------
-  // Every macro control comes straight from a flop, decoded from the next
-  // state, so that no decode glitch reaches a tie or the header.
+  // Every pin comes straight from a flop, so that no decode glitch reaches a
+  // tie, the header or the row decoder. The address follows the host one
+  // period late while idle.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       nv_store   <= 1'b0;
@@ -181,23 +204,22 @@ module nvsram_sequencer (
       nv_restore <= 1'b0;
       busy       <= 1'b0;
       off_ready  <= 1'b0;
+      addr       <= 4'd0;
     end else begin
-      nv_store   <= (state_next == SETUP) || (state_next == PULSE) || (state_next == GAP);
-      nv_set     <= (state_next == PULSE) && (phase_next == PHASE_SET);
-      nv_reset   <= (state_next == PULSE) && (phase_next == PHASE_RESET);
-      nv_restore <= (state_next == LEAD) || (state_next == HOLD);
-      busy       <= (state_next != IDLE) && (state_next != OFF);
-      off_ready  <= (state_next == OFF);
+      nv_store   <= start_store || (hold && hold_end) || (nv_store && !store_done);
+      nv_set     <= (setup2 && phase) || (nv_set && !pulse_end);
+      nv_reset   <= (setup2 && !phase) || (nv_reset && !pulse_end);
+      nv_restore <= start_restore || (nv_restore && !(hold && hold_end));
+      busy       <= start_store || start_restore || (busy && !store_done);
+      off_ready  <= off_ready || (store_done && power_off);
+      addr       <= busy ? word_next : host_addr;
     end
   end
 
   // header enable
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) pwr_en <= 1'b0;
-    else        pwr_en <= pwr_en_next;
+    else        pwr_en <= (lead && lead_end) || (pwr_en && !(store_done && power_off));
   end
-
-  // the host owns the address while no store or restore runs
-  assign addr = busy ? word : host_addr;
 
 endmodule

@@ -56,20 +56,30 @@ module nvsram_sequencer_tb;
     repeat (count) @(posedge clk);
   endtask
 
-  task automatic model_store_all(input bit then_off);
-    int set_length, reset_length;
+  // widths as the pins held them one edge before the operation starts
+  logic [4:0] set_pins_before, reset_pins_before, set_pins_now, reset_pins_now;
 
-    set_length   = (set_cycles == 5'd0) ? 25 : int'(set_cycles);
-    reset_length = (reset_cycles == 5'd0) ? 12 : int'(reset_cycles);
+  function automatic int set_length();
+    return (set_pins_before == 5'd0) ? 25 : int'(set_pins_before);
+  endfunction
+
+  function automatic int reset_length();
+    return (reset_pins_before == 5'd0) ? 12 : int'(reset_pins_before);
+  endfunction
+
+  // nv_store rises one period before the first word is addressed
+  task automatic model_store_all(input bit then_off, input int set_edges, input int reset_edges);
     model_busy  = 1'b1;
     model_store = 1'b1;
+    model_word  = 4'd0;
+    edges(1);
 
     // RESET of every word
     for (int word = 0; word < WORDS; word++) begin
       model_word = 4'(word);
       edges(SETUP_EDGES);
       model_reset = 1'b1;
-      edges(reset_length);
+      edges(reset_edges);
       model_reset = 1'b0;
       edges(GAP_EDGES);
     end
@@ -79,7 +89,7 @@ module nvsram_sequencer_tb;
       model_word = 4'(word);
       edges(SETUP_EDGES);
       model_set = 1'b1;
-      edges(set_length);
+      edges(set_edges);
       model_set = 1'b0;
       edges(GAP_EDGES);
     end
@@ -95,14 +105,19 @@ module nvsram_sequencer_tb;
   endtask
 
   task automatic model_restore_all();
+    int set_edges, reset_edges;
+
+    set_edges     = set_length();
+    reset_edges   = reset_length();
     model_busy    = 1'b1;
     model_restore = 1'b1;
+    model_word    = 4'd0;
     edges(LEAD_EDGES);
     model_pwr_en = 1'b1;
     edges(HOLD_EDGES);
     model_restore = 1'b0;
     restores_seen++;
-    model_store_all(1'b0);
+    model_store_all(1'b0, set_edges, reset_edges);
   endtask
 
   task automatic model_run();
@@ -111,7 +126,7 @@ module nvsram_sequencer_tb;
       if (model_off_ready)
         ;
       else if (store_req && model_pwr_en)
-        model_store_all(1'b1);
+        model_store_all(1'b1, set_length(), reset_length());
       else if (restore_req && !model_pwr_en)
         model_restore_all();
     end
@@ -134,12 +149,18 @@ module nvsram_sequencer_tb;
   // --------------------------------------------------------------------------
   // Pins are compared 0.1 ns before each rising edge. A failure is counted
   // where a pin departs from the model, not in every cycle that it stays
-  // away, so that one slip reads as one failure per pin.
+  // away, so that one slip reads as one failure per pin. The address is a
+  // register: it shows the word if the sequencer was busy in the period
+  // before, else the host address of that period, and zero from reset until
+  // the first edge after it.
   localparam int PINS = 8;
   string         pin_names [PINS] = '{"addr", "nv_store", "nv_set", "nv_reset",
                                       "nv_restore", "pwr_en", "busy", "off_ready"};
   int            failures = 0;
   bit [PINS-1:0] apart = '0;
+  logic          busy_before = 1'b0;
+  logic [3:0]    host_before = 4'd0;
+  bit            clocked = 1'b0;
 
   task automatic compare(input int pin, input logic [3:0] seen, input logic [3:0] expected);
     if (seen !== expected) begin
@@ -155,7 +176,7 @@ module nvsram_sequencer_tb;
 
   always @(negedge clk) begin
     #0.4;
-    compare(0, addr, model_busy ? model_word : host_addr);
+    compare(0, addr, (!clocked || rst_n !== 1'b1) ? 4'd0 : busy_before ? model_word : host_before);
     compare(1, {3'd0, nv_store}, {3'd0, model_store});
     compare(2, {3'd0, nv_set}, {3'd0, model_set});
     compare(3, {3'd0, nv_reset}, {3'd0, model_reset});
@@ -163,6 +184,13 @@ module nvsram_sequencer_tb;
     compare(5, {3'd0, pwr_en}, {3'd0, model_pwr_en});
     compare(6, {3'd0, busy}, {3'd0, model_busy});
     compare(7, {3'd0, off_ready}, {3'd0, model_off_ready});
+    busy_before       = model_busy;
+    host_before       = host_addr;
+    set_pins_before   = set_pins_now;
+    reset_pins_before = reset_pins_now;
+    set_pins_now      = set_cycles;
+    reset_pins_now    = reset_cycles;
+    clocked     = (rst_n === 1'b1);
   end
 
   // --------------------------------------------------------------------------
@@ -330,6 +358,19 @@ module nvsram_sequencer_tb;
     request_store();
     cycles(200);
     set_widths(0, 2);
+    wait_idle(LIMIT);
+    apply_reset(3);
+    set_widths(25, 12);
+
+    // widths that move with the request are read a period before it, so the
+    // operation keeps the former ones
+    set_widths(6, 4);
+    cycles(3);
+    @(negedge clk);
+    set_cycles   <= 5'd9;
+    reset_cycles <= 5'd3;
+    restore_req  <= 1'b1;
+    @(negedge clk) restore_req <= 1'b0;
     wait_idle(LIMIT);
     apply_reset(3);
     set_widths(25, 12);

@@ -1,0 +1,10 @@
+# ============================================================================
+# post_cts.tcl : timing repair once the clock tree is built
+# ============================================================================
+# The flow's own repair after CTS is skipped: it repaired one corner only.
+# SDC_FILE is unset by this step, so the constraints come in as SEQ_SDC.
+set ::clock_tree_built 1
+read_sdc $::env(SEQ_SDC)
+set_propagated_clock [all_clocks]
+repair_timing_helper
+detailed_placement
