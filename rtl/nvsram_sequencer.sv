@@ -21,6 +21,10 @@ module nvsram_sequencer (
   output logic       off_ready
 );
 
+  // At the slow corner a flop's clock-to-output and setup leave about two
+  // gates of a 1 ns period. Every decision is therefore made a period ahead
+  // and held in a flop, and every next state below is a gate or two of flops.
+
   // --------------------------------------------------------------------------
   // timing, clk periods
   // --------------------------------------------------------------------------
@@ -33,10 +37,10 @@ module nvsram_sequencer (
   // timers
   // --------------------------------------------------------------------------
   // Both timers are maximal-length LFSRs (x^5 + x^3 + 1 and x^11 + x^9 + 1),
-  // so that no carry chain lies between two flops at 1 GHz. The pulse timer
-  // ends on PULSE_END and starts from a state looked up from the width. The
-  // restore timer runs once from RESTORE_START through the lead and the hold,
-  // and each end is matched two periods early in three registered groups.
+  // so that no carry chain lies between two flops. The pulse timer ends on
+  // PULSE_END and starts from a state looked up from the width. The restore
+  // timer runs once from RESTORE_START through the lead and the hold, and
+  // each end is matched two periods early in three registered groups.
   localparam logic [4:0]  PULSE_END     = 5'b00001;
   localparam logic [10:0] RESTORE_START = 11'h001;
 
@@ -69,10 +73,10 @@ module nvsram_sequencer (
     return table_bits;
   endfunction
 
-  localparam logic [159:0] PULSE_START    = pulse_starts();
-  localparam logic [4:0]   PULSE_BEFORE   = pulse_back(PULSE_END);
-  localparam logic [10:0]  LEAD_MATCH     = restore_after(RESTORE_LEAD - 3);
-  localparam logic [10:0]  HOLD_MATCH     = restore_after(RESTORE_LEAD + RESTORE_HOLD - 3);
+  localparam logic [159:0] PULSE_START  = pulse_starts();
+  localparam logic [4:0]   PULSE_BEFORE = pulse_back(PULSE_END);
+  localparam logic [10:0]  LEAD_MATCH   = restore_after(RESTORE_LEAD - 3);
+  localparam logic [10:0]  HOLD_MATCH   = restore_after(RESTORE_LEAD + RESTORE_HOLD - 3);
 
   // A width of zero selects the default (25 SET, 12 RESET) rather than a
   // zero-width pulse or a stall, because an unloaded trim field reads zero.
@@ -91,102 +95,128 @@ module nvsram_sequencer (
   // and SET.
   logic        idle_off, idle_on;
   logic        lead, hold, arm, setup1, setup2, pulse, gap1, gap2;
-  logic        phase;
-  logic        power_off;
-  logic [3:0]  word, word_plus, word_next;
+
+  // flags, each set a period before it is used
+  logic        phase, phase_ahead;
   logic        last_word;
-  logic [4:0]  pulse_timer, set_start, reset_start, set_table, reset_table;
-  logic        pulse_end;
+  logic        power_off;
+  logic        store_done, finish_off, finish_on;
+  logic        pulse_run, pulse_end;
+  logic        restore_run, lead_end, hold_end;
+
+  logic [3:0]  word, word_plus;
+  logic [4:0]  pulse_timer, pulse_first;
+  logic [4:0]  set_table, reset_table;
   logic [10:0] restore_timer;
   logic [2:0]  lead_match, hold_match;
-  logic        lead_end, hold_end;
 
-  logic        start_store, start_restore, store_done;
+  logic        start_store, start_restore;
 
   assign start_store   = idle_on && store_req;
   assign start_restore = idle_off && restore_req;
-  assign store_done    = gap2 && last_word && phase;
-  assign word_next     = gap2 ? word_plus : word;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       idle_off <= 1'b1;
       idle_on  <= 1'b0;
-      lead   <= 1'b0;
-      hold   <= 1'b0;
-      arm    <= 1'b0;
-      setup1 <= 1'b0;
-      setup2 <= 1'b0;
-      pulse  <= 1'b0;
-      gap1   <= 1'b0;
-      gap2   <= 1'b0;
+      lead     <= 1'b0;
+      hold     <= 1'b0;
+      arm      <= 1'b0;
+      setup1   <= 1'b0;
+      setup2   <= 1'b0;
+      pulse    <= 1'b0;
+      gap1     <= 1'b0;
+      gap2     <= 1'b0;
     end else begin
       idle_off <= idle_off && !restore_req;
-      idle_on  <= (idle_on && !store_req) || (store_done && !power_off);
-      lead   <= start_restore || (lead && !lead_end);
-      hold   <= (lead && lead_end) || (hold && !hold_end);
-      arm    <= start_store || (hold && hold_end);
-      setup1 <= arm || (gap2 && !store_done);
-      setup2 <= setup1;
-      pulse  <= setup2 || (pulse && !pulse_end);
-      gap1   <= pulse && pulse_end;
-      gap2   <= gap1;
+      idle_on  <= (idle_on && !store_req) || finish_on;
+      lead     <= start_restore || (lead && !lead_end);
+      hold     <= lead_end || (hold && !hold_end);
+      arm      <= start_store || hold_end;
+      setup1   <= arm || (gap2 && !store_done);
+      setup2   <= setup1;
+      pulse    <= setup2 || (pulse && !pulse_end);
+      gap1     <= pulse_end;
+      gap2     <= gap1;
     end
   end
 
-  // Word and phase. The widths are looked up a period before use and taken
-  // as an operation starts, then held until it ends.
+  // --------------------------------------------------------------------------
+  // words and phases
+  // --------------------------------------------------------------------------
+  // The word moves on as its gap begins, a period before the address shows
+  // it. phase_ahead turns at the same time and chooses the next pulse width.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase       <= 1'b0;
-      power_off   <= 1'b0;
       word        <= 4'd0;
       word_plus   <= 4'd1;
       last_word   <= 1'b0;
-      set_table   <= pulse_start(SET_DEFAULT, SET_DEFAULT);
-      reset_table <= pulse_start(RESET_DEFAULT, RESET_DEFAULT);
-      set_start   <= pulse_start(SET_DEFAULT, SET_DEFAULT);
-      reset_start <= pulse_start(RESET_DEFAULT, RESET_DEFAULT);
+      phase       <= 1'b0;
+      phase_ahead <= 1'b0;
+      power_off   <= 1'b0;
+      store_done  <= 1'b0;
+      finish_off  <= 1'b0;
+      finish_on   <= 1'b0;
     end else begin
-      phase     <= phase ^ (gap2 && last_word);
-      power_off <= idle_on || (power_off && !idle_off);
-      word      <= word_next;
-      word_plus <= word + 4'd1;
-      last_word <= (word == 4'd15);
-      set_table   <= pulse_start(set_cycles, SET_DEFAULT);
-      reset_table <= pulse_start(reset_cycles, RESET_DEFAULT);
-      if (idle_on || idle_off) begin
-        set_start   <= set_table;
-        reset_start <= reset_table;
-      end
+      word        <= gap1 ? word_plus : word;
+      word_plus   <= word + 4'd1;
+      last_word   <= (word == 4'd15);
+      phase       <= phase ^ (gap2 && last_word);
+      phase_ahead <= phase_ahead ^ (gap1 && last_word);
+      power_off   <= idle_on || (power_off && !idle_off);
+      store_done  <= gap1 && last_word && phase;
+      finish_off  <= gap1 && last_word && phase && power_off;
+      finish_on   <= gap1 && last_word && phase && !power_off;
     end
   end
 
-  // timers; each rests at its start state while it does not run
+  // --------------------------------------------------------------------------
+  // pulse timer
+  // --------------------------------------------------------------------------
+  // Each pulse takes its width from the pins as they stood three periods
+  // before it begins: looked up, chosen by phase, then loaded. The timer rests
+  // at the next pulse's start state and runs through the last setup period
+  // and the pulse, so a pin that moves never cuts a pulse short.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      pulse_timer   <= pulse_start(RESET_DEFAULT, RESET_DEFAULT);
-      pulse_end     <= 1'b0;
+      set_table   <= pulse_start(SET_DEFAULT, SET_DEFAULT);
+      reset_table <= pulse_start(RESET_DEFAULT, RESET_DEFAULT);
+      pulse_first <= pulse_start(RESET_DEFAULT, RESET_DEFAULT);
+      pulse_timer <= pulse_start(RESET_DEFAULT, RESET_DEFAULT);
+      pulse_run   <= 1'b0;
+      pulse_end   <= 1'b0;
+    end else begin
+      set_table   <= pulse_start(set_cycles, SET_DEFAULT);
+      reset_table <= pulse_start(reset_cycles, RESET_DEFAULT);
+      pulse_first <= phase_ahead ? set_table : reset_table;
+      pulse_timer <= pulse_run ? pulse_step(pulse_timer) : pulse_first;
+      pulse_run   <= setup1 || (pulse_run && !pulse_end);
+      pulse_end   <= pulse_run && (pulse_timer == PULSE_BEFORE);
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // restore timer
+  // --------------------------------------------------------------------------
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
       restore_timer <= RESTORE_START;
+      restore_run   <= 1'b0;
       lead_match    <= 3'b000;
       hold_match    <= 3'b000;
       lead_end      <= 1'b0;
       hold_end      <= 1'b0;
     end else begin
-      if (setup2 || pulse) pulse_timer <= pulse_step(pulse_timer);
-      else                 pulse_timer <= phase ? set_start : reset_start;
-      pulse_end <= (setup2 || pulse) && (pulse_timer == PULSE_BEFORE);
-
-      if (lead || hold) restore_timer <= restore_step(restore_timer);
-      else              restore_timer <= RESTORE_START;
-      lead_match <= {restore_timer[10:8] == LEAD_MATCH[10:8],
-                     restore_timer[7:4]  == LEAD_MATCH[7:4],
-                     restore_timer[3:0]  == LEAD_MATCH[3:0]};
-      hold_match <= {restore_timer[10:8] == HOLD_MATCH[10:8],
-                     restore_timer[7:4]  == HOLD_MATCH[7:4],
-                     restore_timer[3:0]  == HOLD_MATCH[3:0]};
-      lead_end   <= lead && (&lead_match);
-      hold_end   <= hold && (&hold_match);
+      restore_timer <= restore_run ? restore_step(restore_timer) : RESTORE_START;
+      restore_run   <= start_restore || (restore_run && !hold_end);
+      lead_match    <= {restore_timer[10:8] == LEAD_MATCH[10:8],
+                        restore_timer[7:4]  == LEAD_MATCH[7:4],
+                        restore_timer[3:0]  == LEAD_MATCH[3:0]};
+      hold_match    <= {restore_timer[10:8] == HOLD_MATCH[10:8],
+                        restore_timer[7:4]  == HOLD_MATCH[7:4],
+                        restore_timer[3:0]  == HOLD_MATCH[3:0]};
+      lead_end      <= lead && (&lead_match);
+      hold_end      <= hold && (&hold_match);
     end
   end
 
@@ -206,20 +236,20 @@ module nvsram_sequencer (
       off_ready  <= 1'b0;
       addr       <= 4'd0;
     end else begin
-      nv_store   <= start_store || (hold && hold_end) || (nv_store && !store_done);
+      nv_store   <= start_store || hold_end || (nv_store && !store_done);
       nv_set     <= (setup2 && phase) || (nv_set && !pulse_end);
       nv_reset   <= (setup2 && !phase) || (nv_reset && !pulse_end);
-      nv_restore <= start_restore || (nv_restore && !(hold && hold_end));
+      nv_restore <= start_restore || (nv_restore && !hold_end);
       busy       <= start_store || start_restore || (busy && !store_done);
-      off_ready  <= off_ready || (store_done && power_off);
-      addr       <= busy ? word_next : host_addr;
+      off_ready  <= off_ready || finish_off;
+      addr       <= busy ? word : host_addr;
     end
   end
 
   // header enable
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) pwr_en <= 1'b0;
-    else        pwr_en <= (lead && lead_end) || (pwr_en && !(store_done && power_off));
+    else        pwr_en <= lead_end || (pwr_en && !finish_off);
   end
 
 endmodule

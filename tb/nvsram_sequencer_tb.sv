@@ -56,19 +56,21 @@ module nvsram_sequencer_tb;
     repeat (count) @(posedge clk);
   endtask
 
-  // widths as the pins held them one edge before the operation starts
-  logic [4:0] set_pins_before, reset_pins_before, set_pins_now, reset_pins_now;
+  // A pulse takes its width from the pins as they stood three edges before
+  // the edge that starts it; element k holds the pins k edges back.
+  logic [4:0] set_history [4];
+  logic [4:0] reset_history [4];
 
   function automatic int set_length();
-    return (set_pins_before == 5'd0) ? 25 : int'(set_pins_before);
+    return (set_history[3] == 5'd0) ? 25 : int'(set_history[3]);
   endfunction
 
   function automatic int reset_length();
-    return (reset_pins_before == 5'd0) ? 12 : int'(reset_pins_before);
+    return (reset_history[3] == 5'd0) ? 12 : int'(reset_history[3]);
   endfunction
 
   // nv_store rises one period before the first word is addressed
-  task automatic model_store_all(input bit then_off, input int set_edges, input int reset_edges);
+  task automatic model_store_all(input bit then_off);
     model_busy  = 1'b1;
     model_store = 1'b1;
     model_word  = 4'd0;
@@ -79,7 +81,7 @@ module nvsram_sequencer_tb;
       model_word = 4'(word);
       edges(SETUP_EDGES);
       model_reset = 1'b1;
-      edges(reset_edges);
+      edges(reset_length());
       model_reset = 1'b0;
       edges(GAP_EDGES);
     end
@@ -89,7 +91,7 @@ module nvsram_sequencer_tb;
       model_word = 4'(word);
       edges(SETUP_EDGES);
       model_set = 1'b1;
-      edges(set_edges);
+      edges(set_length());
       model_set = 1'b0;
       edges(GAP_EDGES);
     end
@@ -105,10 +107,6 @@ module nvsram_sequencer_tb;
   endtask
 
   task automatic model_restore_all();
-    int set_edges, reset_edges;
-
-    set_edges     = set_length();
-    reset_edges   = reset_length();
     model_busy    = 1'b1;
     model_restore = 1'b1;
     model_word    = 4'd0;
@@ -117,7 +115,7 @@ module nvsram_sequencer_tb;
     edges(HOLD_EDGES);
     model_restore = 1'b0;
     restores_seen++;
-    model_store_all(1'b0, set_edges, reset_edges);
+    model_store_all(1'b0);
   endtask
 
   task automatic model_run();
@@ -126,7 +124,7 @@ module nvsram_sequencer_tb;
       if (model_off_ready)
         ;
       else if (store_req && model_pwr_en)
-        model_store_all(1'b1, set_length(), reset_length());
+        model_store_all(1'b1);
       else if (restore_req && !model_pwr_en)
         model_restore_all();
     end
@@ -186,10 +184,12 @@ module nvsram_sequencer_tb;
     compare(7, {3'd0, off_ready}, {3'd0, model_off_ready});
     busy_before       = model_busy;
     host_before       = host_addr;
-    set_pins_before   = set_pins_now;
-    reset_pins_before = reset_pins_now;
-    set_pins_now      = set_cycles;
-    reset_pins_now    = reset_cycles;
+    for (int back = 3; back > 0; back--) begin
+      set_history[back]   = set_history[back - 1];
+      reset_history[back] = reset_history[back - 1];
+    end
+    set_history[0]   = set_cycles;
+    reset_history[0] = reset_cycles;
     clocked     = (rst_n === 1'b1);
   end
 
@@ -349,7 +349,7 @@ module nvsram_sequencer_tb;
     power_cycle(12, 25);
     power_cycle(2, 30);
 
-    // a width pin that moves during a store is held until the store ends
+    // width pins that move during a store
     set_widths(20, 9);
     request_restore();
     cycles(1300);
@@ -362,8 +362,8 @@ module nvsram_sequencer_tb;
     apply_reset(3);
     set_widths(25, 12);
 
-    // widths that move with the request are read a period before it, so the
-    // operation keeps the former ones
+    // widths that move with the request, and in the last periods before
+    // a pulse
     set_widths(6, 4);
     cycles(3);
     @(negedge clk);
@@ -372,6 +372,21 @@ module nvsram_sequencer_tb;
     restore_req  <= 1'b1;
     @(negedge clk) restore_req <= 1'b0;
     wait_idle(LIMIT);
+    apply_reset(3);
+    set_widths(25, 12);
+
+    // width pins that change every period through a restore and its store
+    fork
+      begin
+        request_restore();
+        wait_idle(LIMIT);
+      end
+      repeat (2500) begin
+        @(negedge clk);
+        set_cycles   <= 5'(draw(32));
+        reset_cycles <= 5'(draw(32));
+      end
+    join
     apply_reset(3);
     set_widths(25, 12);
 
