@@ -825,3 +825,47 @@ The closest figure is the header's ramp at ss with best-case passives and
 the lighter load (0.518 us against 0.5 us): slow transistors delay the
 ramp's start while the shorter RC time constant steepens it.
 
+
+4. Sequencer
+============
+
+4.1 Store and restore sequencer missed 1 GHz at the slow corner
+----------------------------------------------------------------
+The first RTL of the sequencer ran through the stock flow with a worst
+setup slack of -1.237 ns at the slow corner (1.08 V, 125 C, 5% derate).
+At that corner a flop's clock-to-output (0.32 to 0.36 ns), its setup
+(0.18 to 0.22 ns) and the clock tree's skew leave about 0.45 ns of a
+1 ns period, two simple gates, while a four-input OR alone takes 0.38 to
+0.44 ns. The period cannot be relaxed, because every store and restore
+width is a whole number of periods. Five versions were run through the
+same flow (seq_flow, run folder of its own, two threads); the table
+gives the worst setup slack at the slow corner and the path that set it.
+
+=======  ==================================================  ==========  =========================================
+Version  Structure                                           Slack (ns)  Worst path
+=======  ==================================================  ==========  =========================================
+1        binary 11-bit down counter, encoded state, outputs  -1.237      count, zero detect, next state, nv_restore
+         decoded from the next state, 20% output delay
+2        one flop a step, LFSR timers, widths held while     -0.197      busy through a buffer tree (17 loads) to
+         busy, output delay zero                                         the width look-up
+3        idle states in place of busy for the requests,      -0.154      gap2 through two multiplexers to addr
+         width look-up registered
+4        every decision a period ahead (word, phase_ahead,   -0.080      busy (15 loads) to the enables of the
+         store_done and finish flags)                                    held widths
+5        held widths dropped: each pulse takes the pins      +0.012      pulse_timer[1]
+         three periods before it begins
+=======  ==================================================  ==========  =========================================
+
+Version 5 is the committed one: hold slack 0.070 ns at the slow corner,
+setup and hold slack 0.514 and 0.125 ns at the fast corner (1.32 V,
+-40 C), no routing violation. The width pins are tied by the wrapper, so
+reading them per pulse instead of once per operation changes nothing in
+use, and a pin that moves still never cuts a pulse short.
+
+The macro latches none of the sequencer's outputs on this clock, so the
+SDC sets their output delay to zero: each output must settle within the
+period that launched it. Version 1 used 20% of the period, which no
+registered output can meet at the slow corner (clock latency 0.36 to
+0.46 ns, clock-to-output 0.33 ns and the port buffer). Version 1's SDC
+also named its period variable so that the flow passed no clock period
+to ABC, which the later versions correct.

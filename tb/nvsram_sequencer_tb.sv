@@ -121,11 +121,9 @@ module nvsram_sequencer_tb;
   task automatic model_run();
     forever begin
       @(posedge clk);
-      if (model_off_ready)
-        ;
-      else if (store_req && model_pwr_en)
+      if (store_req && model_pwr_en)
         model_store_all(1'b1);
-      else if (restore_req && !model_pwr_en)
+      else if (restore_req && !model_pwr_en && !model_off_ready)
         model_restore_all();
     end
   endtask
@@ -164,7 +162,7 @@ module nvsram_sequencer_tb;
     if (seen !== expected) begin
       if (!apart[pin]) begin
         failures++;
-        $display("FAIL %0.1f ns: %s = %b, model %b", $realtime, pin_names[pin], seen, expected);
+        $display("FAIL %0.1f ns: %s = %0d, model %0d", $realtime, pin_names[pin], seen, expected);
       end
       apart[pin] = 1'b1;
     end else begin
@@ -182,15 +180,15 @@ module nvsram_sequencer_tb;
     compare(5, {3'd0, pwr_en}, {3'd0, model_pwr_en});
     compare(6, {3'd0, busy}, {3'd0, model_busy});
     compare(7, {3'd0, off_ready}, {3'd0, model_off_ready});
-    busy_before       = model_busy;
-    host_before       = host_addr;
+    busy_before = model_busy;
+    host_before = host_addr;
+    clocked     = (rst_n === 1'b1);
     for (int back = 3; back > 0; back--) begin
       set_history[back]   = set_history[back - 1];
       reset_history[back] = reset_history[back - 1];
     end
     set_history[0]   = set_cycles;
     reset_history[0] = reset_cycles;
-    clocked     = (rst_n === 1'b1);
   end
 
   // --------------------------------------------------------------------------
@@ -292,10 +290,11 @@ module nvsram_sequencer_tb;
   // lead, pwr_en edge, hold, store start, address setup, RESET, gap, SET and
   // the last gap; in a store requested by the host, the same and the off
   // state after it.
-  int restore_resets [20] = '{1, 10, 49, 50, 51, 700, 1248, 1249, 1250, 1252, 1260,
-                              1264, 1266, 1505, 1508, 1520, 1534, 1968, 1969, 1970};
-  int store_resets [15] = '{0, 1, 2, 5, 15, 100, 255, 256, 300, 700, 718, 719, 720,
-                            721, 760};
+  int restore_resets [23] = '{1, 10, 49, 50, 51, 700, 1249, 1250, 1251, 1252, 1253, 1260,
+                              1264, 1265, 1266, 1506, 1507, 1509, 1520, 1534, 1969,
+                              1970, 1971};
+  int store_resets [16] = '{0, 1, 2, 3, 14, 15, 100, 256, 257, 259, 300, 719, 720, 721,
+                            722, 760};
 
   initial begin
     int set_width, reset_width, after;
@@ -362,8 +361,7 @@ module nvsram_sequencer_tb;
     apply_reset(3);
     set_widths(25, 12);
 
-    // widths that move with the request, and in the last periods before
-    // a pulse
+    // widths that move together with the request
     set_widths(6, 4);
     cycles(3);
     @(negedge clk);
