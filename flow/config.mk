@@ -13,7 +13,7 @@ export SYNTH_HDL_FRONTEND = slang
 export CORE_UTILIZATION   = 35
 export PLACE_DENSITY      = 0.60
 
-# timing repair at both corners, the clock tree's repair moved after CTS
+# timing repair at both corners, after CTS in post_cts.tcl
 export CORNERS                = slow fast
 export HOLD_SLACK_MARGIN      = 0.05
 export SETUP_SLACK_MARGIN     = 0.05
@@ -25,9 +25,9 @@ export SEQ_SDC                = $(SDC_FILE)
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
 
-# tracks on the cells' grid, and a light layer adjustment
+# tracks on the cells' grid, which the platform's miss
 export MAKE_TRACKS        = $(SEQ_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL      = $(SEQ_ROOT)/flow/fastroute.tcl
 
-# decap cells placed as fill broke the router's rules
+# fillers only, no decap cells
 export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2

@@ -9,7 +9,6 @@ run=$(mkdir -p "${1:?usage: flow/run.sh RUN_FOLDER}" && cd "$1" && pwd)
 platform=$FLOW_HOME/platforms/ihp-sg13g2
 logs=$run/logs/ihp-sg13g2/nvsram_sequencer/base
 results=$run/results/ihp-sg13g2/nvsram_sequencer/base
-reports=$run/reports/ihp-sg13g2/nvsram_sequencer/base
 
 # stock flow up to the final report, two threads, in the run folder
 cd "$run"
