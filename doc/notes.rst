@@ -856,11 +856,14 @@ Version  Structure                                           Slack (ns)  Worst p
          three periods before it begins
 =======  ==================================================  ==========  =========================================
 
-Version 5 is the committed one: hold slack 0.070 ns at the slow corner,
-setup and hold slack 0.514 and 0.125 ns at the fast corner (1.32 V,
--40 C), no routing violation. The width pins are tied by the wrapper, so
-reading them per pulse instead of once per operation changes nothing in
-use, and a pin that moves still never cuts a pulse short.
+Version 5 is the committed one. With the flow's setup margin raised from
+0.05 to 0.10 ns, its worst setup slack at the slow corner is 0.030 ns
+(0.012 ns with 0.05, 0.017 ns with 0.15, and -0.007 ns with a denser
+placement) and its hold slack 0.068 ns. At the fast corner (1.32 V,
+-40 C) setup and hold slack are 0.495 and 0.119 ns, and no routing
+violation is left. The width pins are tied by the wrapper, so reading
+them per pulse instead of once per operation changes nothing in use, and
+a pin that moves still never cuts a pulse short.
 
 The macro latches none of the sequencer's outputs on this clock, so the
 SDC sets their output delay to zero: each output must settle within the

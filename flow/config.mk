@@ -16,7 +16,7 @@ export PLACE_DENSITY      = 0.60
 # timing repair at both corners, after CTS in post_cts.tcl
 export CORNERS                = slow fast
 export HOLD_SLACK_MARGIN      = 0.05
-export SETUP_SLACK_MARGIN     = 0.05
+export SETUP_SLACK_MARGIN     = 0.10
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(SEQ_ROOT)/flow/post_cts.tcl
 export SEQ_SDC                = $(SDC_FILE)
