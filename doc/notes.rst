@@ -870,5 +870,6 @@ SDC sets their output delay to zero: each output must settle within the
 period that launched it. Version 1 used 20% of the period, which no
 registered output can meet at the slow corner (clock latency 0.36 to
 0.46 ns, clock-to-output 0.33 ns and the port buffer). Version 1's SDC
-also named its period variable so that the flow passed no clock period
-to ABC, which the later versions correct.
+also named its period variable so that the flow's look-up of the period
+for ABC reads zero (its own sed line, rerun on that file); the later
+versions name it clk_period, and ABC gets 1000 ps.
