@@ -21,7 +21,9 @@ rsupply supply vdd 0.5
 .param t_s0={t_e1+100n}
 .param t_off1={t_s0+90n}
 .param t_r2={t_off1+150n} t_p2={t_r2+50n} t_e2={t_p2+1.2u}
-.param t_end={t_e2+100n}
+* the store and second restore serve restore_after_store, read at HRS 50 kOhm
+* only, so a run at a lower HRS ends after the first restore
+.param t_end={rhrs < 40e3 ? t_e1+100n : t_e2+100n}
 .param edge=100p
 
 * control lines as the control block drives them

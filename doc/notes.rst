@@ -654,6 +654,25 @@ column, 40 seeds at every corner give 7.88 (typ), 7.45 (ss_cold), 9.94
 (ff_hot), 7.85 (sf_hot) and 8.27 mV (fs_hot), and the planted input-pair
 fault gives 20.6 mV at typ (signoff sim, schematic, 2026-12-25).
 
+1.41 Timestep failures on the supply node, and cell_write's last two runs
+-------------------------------------------------------------------------
+With the larger sense amplifier of 1.40 the read bench stopped at typ with
+"timestep too small" at node vdd as the first read's sense enable fired
+(25.3 ns). The benches fed the macro from a source through 0.5 Ohm and
+nothing else, so the supply node held only the devices' own capacitance
+and set the step alone whenever a column's current turned on. The same
+node stopped cell_write's typ seed 35 at pwr_en's rise (1.36). The macro
+decks and cell_write now give the rail 100 pF of decoupling behind the
+0.5 Ohm, as a chip's supply has, and both runs go through (read 0.622 ns
+at typ and 1.006 ns at ss_cold, extracted tile). cell_write's ss_cold
+seed 30 found no operating point with pwr_en low, where the RESTORE tie
+holds the column's bitlines at VSS under 16 latches given by .ic. With
+pwr_en high from the start (the bench's writes now begin at 50 ns instead
+of 400 ns) source stepping finds it. The 200 runs at the five corners
+then all give values, with no failed write, no upset in store and no
+switch open on a floating bitline (signoff sim, 40 seeds, schematic,
+2026-12-25, 49.7 core-minutes).
+
 2. Run times
 ============
 
