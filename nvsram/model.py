@@ -17,8 +17,10 @@ QSET    = 2.596e-13
 QRESET  = 1.137e-13
 IBAND   = 1e-11
 
-# decision: both nodes of the cell together at 100 mV, as restore_cell reads it
-DECISION_SUM = 0.1
+# The model's latch has taken its side once both nodes together reach
+# 0.3 V: 0.2 to 0.6 V give the same smallest HRS. restore_cell's 0.1 V reads
+# it 5 to 10% low here, since the disturb still moves the devices past it.
+DECISION_SUM = 0.3
 
 # The smallest HRS is searched as its excess over RON, in log scale: a cell
 # whose own imbalance is small restores a few hundred ohms above RON, while

@@ -214,6 +214,13 @@ def simulate(directory, name, text):
     log.write_text(output)
     if result.returncode != 0:
         raise MeasureError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    check_log(output, f"{name} (see {log})")
+    return output
+
+
+def check_log(output, where):
+    """Fail on any line that reports a failed analysis, except the two that
+    follow a met stop condition."""
     excused = []
     for line in output.lower().splitlines():
         line = line.strip()
@@ -224,8 +231,7 @@ def simulate(directory, name, text):
             excused.pop(0)
             continue
         if any(failure in line for failure in NGSPICE_FAILURES):
-            raise MeasureError(f"{name}: {line} (see {log})")
-    return output
+            raise MeasureError(f"{where}: {line}")
 
 
 def values(output, names, where):
