@@ -10,7 +10,7 @@ CYCLE_OUT := build/cycle
 CYCLE_RUN := $(CYCLE_OUT)/spec/cycle_checker/typ
 CELL := xdut.xarray.xt0_0
 
-.PHONY: all tools netlists layout layout-png cycle crossings test pytest signoff clean
+.PHONY: all tools netlists layout layout-png cycle crossings records test pytest signoff clean
 
 all: tools build/rnvm.osdi layout
 
@@ -65,6 +65,26 @@ cycle: all
 # results are recorded in doc/notes.rst
 crossings: all
 	$(SIGNOFF) run crossings/crossings.toml --out build/crossings
+
+# ----------------------------------------------------------------------------
+# records of the error model, outside CI
+# ----------------------------------------------------------------------------
+# the model bench at typ over the row's 40 seeds and at the other corners
+# over 20, and the sense amplifier's offsets, then the plots and the table
+RECORDS_OUT     := build/records
+RECORDS_CORNERS := ss_cold,ff_hot,sf_hot,fs_hot
+RECORDS_JOBS    ?= 2
+RECORDS_RUN     := make records, model bench 40 seeds at typ and 20 at the other corners, schematic cells
+
+records: all
+	$(SIGNOFF) sim signoff/nvsram.toml model --corner typ -j $(RECORDS_JOBS) \
+		--out $(RECORDS_OUT)/model_typ
+	$(SIGNOFF) sim signoff/nvsram.toml model --corner $(RECORDS_CORNERS) --samples 20 \
+		-j $(RECORDS_JOBS) --out $(RECORDS_OUT)/model_corners
+	$(SIGNOFF) sim signoff/nvsram.toml sa_offset --corner typ,$(RECORDS_CORNERS) --samples 20 \
+		-j $(RECORDS_JOBS) --out $(RECORDS_OUT)/sa_offset
+	$(PYTHON) -m nvsram.records $(RECORDS_OUT)/model_typ $(RECORDS_OUT)/model_corners \
+		$(RECORDS_OUT)/sa_offset doc --run "$(RECORDS_RUN)"
 
 pytest: all
 	$(PYTHON) -m pytest -q tests

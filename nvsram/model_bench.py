@@ -48,9 +48,12 @@ BISECTION_STEPS = 6
 SETTLE     = 40e-9
 UNRESOLVED = 0.1
 
+# A singular matrix that gmin stepping then gets past is only a warning; a
+# failed stepping, or an operating point that falls back on a transient,
+# voids the run.
 NGSPICE_FAILURES = ("timestep too small", "simulation interrupted",
-                    "too many iterations", "aborted", "singular matrix",
-                    "no such vector", "error:")
+                    "too many iterations", "aborted", "stepping failed",
+                    "transient op", "no such vector", "error:")
 
 # ngspice reports a met stop condition with these two lines
 STOP_MET = "condition met: stop"

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy.stats import norm
 
-from nvsram import MeasureError, model, model_bench
+from nvsram import MeasureError, model, model_bench, records
 
 CASES = Path(__file__).parent / "cases" / "model"
 
@@ -305,3 +305,49 @@ def test_missing_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert model_bench.main([]) != 0
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# records
+# ----------------------------------------------------------------------------
+def write_run(folder, corner, sample, text):
+    run = folder / "spec" / "model" / f"{corner}_sample_{sample}"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(text)
+
+
+def test_records_read_runs_in_sample_order(tmp_path):
+    for sample, hrs in ((10, 12.0), (2, 20.0), (1, 15.0)):
+        write_run(tmp_path, "typ", sample,
+                  f"hrs_model_kohm = {hrs}\nhrs_tran_kohm = {hrs}\nbitline_noise_mv = 1.1\n")
+    runs = records.model_runs(tmp_path)
+    assert [figures["hrs_model_kohm"] for figures in runs["typ"]] == [15.0, 20.0, 12.0]
+
+
+def test_records_refuse_a_failed_run(tmp_path):
+    write_run(tmp_path, "typ", 1, "nvsram.model_bench: no trial restored\n")
+    with pytest.raises(MeasureError, match="hrs_model_kohm"):
+        records.model_runs(tmp_path)
+
+
+def test_records_offsets_by_corner(tmp_path):
+    spec = tmp_path / "spec"
+    spec.mkdir()
+    (spec / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "sa_offset,typ sample 1,4.0,mV,schematic\n"
+        "sa_offset,ff_hot sample 1,-6.0,mV,schematic\n"
+        "sa_offset,typ sample 2,-2.0,mV,schematic\n")
+    found = records.offsets(tmp_path)
+    assert found["typ"] == pytest.approx([4e-3, -2e-3])
+    assert found["ff_hot"] == pytest.approx([-6e-3])
+    (spec / "values.csv").write_text("row,where\nsa_offset,typ sample 1\n")
+    with pytest.raises(MeasureError, match="garbled"):
+        records.offsets(tmp_path)
+
+
+def test_records_crossing_of_a_falling_curve():
+    axis = np.linspace(0.0, 10.0, 11)
+    curve = np.exp(-axis)
+    assert records.crossing(axis, curve, np.exp(-4.5)) == pytest.approx(4.5, rel=0.02)
+    assert np.isnan(records.crossing(axis, curve, 1e-9))
