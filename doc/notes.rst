@@ -636,6 +636,47 @@ no read follows within 10 ns, but the dip forward-biases the bitline's
 junctions slightly; its cause in the order of the control's edges has not
 been traced.
 
+1.40 Model bench: the smallest restoring HRS pinned at RON
+----------------------------------------------------------
+The first model bench bisected log(HRS) from 10 to 100 kOhm with the cell
+under test always holding '0'. At typ, seed 2 restored at every trial down
+to 10.37 kOhm, so it gave no value. Before the latch decides, the pull-up
+currents drive RESET charge through both devices, and both rise by about
+the same amount (model at typ, seed 4: LRS 10 to 43.0 kOhm, HRS 14.6 to
+45.8 kOhm at a node sum of 0.1 V). The
+decision then rests on the difference of the two devices rather than their
+ratio, and a cell whose own imbalance is small restores with any HRS a
+little above its LRS. The bench now stores the data that the cell's own
+imbalance works against (the HRS goes on the side whose pull-up current is
+the smaller at 0.4 of VDD in the DC run), and it bisects log(HRS - RON)
+from 100 Ohm to 90 kOhm, as the model searches it. A cell that restores at
+every trial is given the middle between 100 Ohm and its lowest trial,
+within 1% of RON.
+
+1.41 Model read its decision before the latch had taken it
+----------------------------------------------------------
+The model first read the split of the two nodes where their sum reached
+100 mV, as restore_cell does. Over the 40 seeds at typ it read the smallest
+restoring HRS 5 to 10% low on cells with a strong imbalance, worst 14.4%
+against the 15% of model_hrs (seed 13: 21.90 against 25.58 kOhm). The
+devices keep moving past that point, and the model's split changed sign
+after it. The split is now read at a sum of 0.3 V, and 0.2, 0.4 and 0.6 V
+give the same smallest HRS. On the same 40 runs the worst error fell to
+8.3%, recomputed from their run folders.
+
+1.42 Switch-wordline edge moves the devices before the ramp (seen, not fixed)
+------------------------------------------------------------------------------
+In the model bench's column at typ, with VDDA still at VSS, the rising
+switch wordline couples into both nodes of a cell (0.13 V on q and 0.21 V
+on qb at 10.3 ns in one seed), which then discharge through the devices in
+the RESET direction: the LRS device moved from 10.0 to 11.8 kOhm and the
+50 kOhm HRS device to 51.2 kOhm before pwr_en rose. restore_cell raises the
+switch wordlines through the same driver with VDDA at VSS and has not been
+checked for it. The model
+carries it as a fixed RESET charge per device, taken from its reference
+restore. It costs a few percent of the LRS before a disturb of several
+times that during the ramp, and it has not been traced further.
+
 2. Run times
 ============
 
