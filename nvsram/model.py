@@ -115,8 +115,9 @@ class PullUp:
 @dataclass
 class Side:
     """One node of the cell under test: its pull-up, the series resistance of
-    its switch and tie, its capacitance to ground, the RESET charge the
-    switch-wordline edge drives through its device, and its bitline."""
+    its switch and tie, its capacitance with the other node held, the RESET
+    charge the switch-wordline edge drives through its device, and its
+    bitline."""
     pull_up: PullUp
     series_ohm: float
     capacitance: float
@@ -170,7 +171,7 @@ def restore(model, hrs_ohm):
     x_low = state_after_reset(state_of(model.lrs_ohm), low.edge_charge)
     x_high = state_after_reset(state_of(hrs_ohm), high.edge_charge)
 
-    # node capacitances, ground plus the coupling between the nodes
+    # node capacitances, each with the other node held, and the coupling
     capacitance = np.array([[low.capacitance, -model.coupling],
                             [-model.coupling, high.capacitance]])
     inverse = np.linalg.inv(capacitance)

@@ -48,14 +48,14 @@ BISECTION_STEPS = 6
 SETTLE     = 40e-9
 UNRESOLVED = 0.1
 
-# A singular matrix that gmin stepping then gets past is only a warning; a
-# failed stepping, or an operating point that falls back on a transient,
-# voids the run.
+# A singular matrix or a failed gmin stepping that source stepping then gets
+# past is only a warning; a failed source stepping, or an operating point
+# that falls back on a transient, voids the run.
 NGSPICE_FAILURES = ("timestep too small", "simulation interrupted",
-                    "too many iterations", "aborted", "stepping failed",
+                    "too many iterations", "aborted", "source stepping failed",
                     "transient op", "no such vector", "error:")
 
-# ngspice reports a met stop condition with these two lines
+# ngspice reports each met stop condition with these two lines
 STOP_MET = "condition met: stop"
 STOP_REPORT = ("doanalyses: too many iterations without convergence",
                "tran simulation interrupted")
@@ -207,31 +207,31 @@ def simulate(directory, name, text):
     deck.write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                text=True, timeout=600)
+                                capture_output=True, text=True, timeout=600)
     except FileNotFoundError:
         raise MeasureError("ngspice not found") from None
     except subprocess.TimeoutExpired:
         raise MeasureError(f"{name}: ngspice ran past 600 s") from None
-    output = result.stdout
-    log.write_text(output)
+
+    # warnings come on stderr and would split the echoed values on stdout
+    log.write_text(result.stdout + "\n---- stderr ----\n" + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"{name}: ngspice exited with {result.returncode}, see {log}")
-    check_log(output, f"{name} (see {log})")
-    return output
+    check_log(result.stdout + "\n" + result.stderr, f"{name} (see {log})")
+    return result.stdout
 
 
 def check_log(output, where):
     """Fail on any line that reports a failed analysis, except the two that
-    follow a met stop condition."""
-    excused = []
-    for line in output.lower().splitlines():
-        line = line.strip()
+    ngspice prints for each met stop condition."""
+    lines = [line.strip() for line in output.lower().splitlines()]
+    stops = sum(STOP_MET in line for line in lines)
+    excused = {report: stops for report in STOP_REPORT}
+    for line in lines:
         if STOP_MET in line:
-            excused = list(STOP_REPORT)
             continue
-        if excused and line == excused[0]:
-            excused.pop(0)
+        if excused.get(line, 0) > 0:
+            excused[line] -= 1
             continue
         if any(failure in line for failure in NGSPICE_FAILURES):
             raise MeasureError(f"{where}: {line}")

@@ -256,6 +256,22 @@ def test_log_check_excuses_only_a_met_stop():
         model_bench.check_log("doAnalyses: Too many iterations without convergence\n", "case")
     with pytest.raises(MeasureError, match="timestep too small"):
         model_bench.check_log(stopped + "Error: timestep too small\n", "case")
+    # stderr comes after stdout, so the report may precede its stop
+    model_bench.check_log("tran simulation interrupted\n"
+                          "1 : condition met: stop  when v(vdda) > 0.78\n", "case")
+    with pytest.raises(MeasureError, match="interrupted"):
+        model_bench.check_log(stopped + "tran simulation interrupted\n", "case")
+
+
+def test_log_check_on_operating_points():
+    recovered = ("Warning: singular matrix:  check node n.x1\n"
+                 "Warning: Dynamic gmin stepping failed\n"
+                 "Warning: True gmin stepping failed\n"
+                 "Note: Starting source stepping\nNote: Source stepping completed\n")
+    model_bench.check_log(recovered, "case")
+    with pytest.raises(MeasureError, match="source stepping failed"):
+        model_bench.check_log(recovered.replace("Source stepping completed",
+                                                "Warning: source stepping failed"), "case")
 
 
 def test_values_need_every_name():
