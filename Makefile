@@ -70,18 +70,20 @@ crossings: all
 # records of the error model, outside CI
 # ----------------------------------------------------------------------------
 # the model bench at typ over the row's 40 seeds and at the other corners
-# over 20, and the sense amplifier's offsets, then the plots and the table
+# over 20, and the sense amplifier's offsets, then the plots and the table.
+# The rows judge only their own corners, so a row missed at another corner
+# does not stop the target; nvsram.records fails on any run without figures.
 RECORDS_OUT     := build/records
 RECORDS_CORNERS := ss_cold,ff_hot,sf_hot,fs_hot
 RECORDS_JOBS    ?= 2
-RECORDS_RUN     := make records, model bench 40 seeds at typ and 20 at the other corners, schematic cells
+RECORDS_RUN     := make records, model bench 40 seeds at typ and 20 at the other corners, sa_offset 20 seeds a corner, schematic cells
 
 records: all
 	$(SIGNOFF) sim signoff/nvsram.toml model --corner typ -j $(RECORDS_JOBS) \
 		--out $(RECORDS_OUT)/model_typ
-	$(SIGNOFF) sim signoff/nvsram.toml model --corner $(RECORDS_CORNERS) --samples 20 \
+	-$(SIGNOFF) sim signoff/nvsram.toml model --corner $(RECORDS_CORNERS) --samples 20 \
 		-j $(RECORDS_JOBS) --out $(RECORDS_OUT)/model_corners
-	$(SIGNOFF) sim signoff/nvsram.toml sa_offset --corner typ,$(RECORDS_CORNERS) --samples 20 \
+	-$(SIGNOFF) sim signoff/nvsram.toml sa_offset --corner typ,$(RECORDS_CORNERS) --samples 20 \
 		-j $(RECORDS_JOBS) --out $(RECORDS_OUT)/sa_offset
 	$(PYTHON) -m nvsram.records $(RECORDS_OUT)/model_typ $(RECORDS_OUT)/model_corners \
 		$(RECORDS_OUT)/sa_offset doc --run "$(RECORDS_RUN)"

@@ -226,20 +226,26 @@ def smallest_hrs(model):
 # statistics over cells
 # ----------------------------------------------------------------------------
 def bit_fail_probability(hrs_ohm, smallest_hrs_ohm):
-    """Probability that one cell fails to restore at each HRS, the smallest
-    restoring HRS being lognormal over the cells, fitted to the samples."""
-    samples = np.log(np.asarray(smallest_hrs_ohm, dtype=float))
-    if samples.size < 3 or not np.all(np.isfinite(samples)):
+    """Probability that one cell fails to restore at each HRS when it holds
+    the data its own imbalance works against, as a pattern and its inverse
+    together make every cell do. The smallest HRS exceeds RON in proportion
+    to the imbalance, a normal draw taken in its magnitude, so the excess
+    is half-normal with the samples' rms excess as its scale."""
+    excess = np.asarray(smallest_hrs_ohm, dtype=float) - RON
+    if excess.size < 3 or not np.all(np.isfinite(excess)):
         raise MeasureError("fewer than three finite smallest-HRS samples")
-    mean, sigma = samples.mean(), samples.std(ddof=1)
-    if sigma <= 0:
-        raise MeasureError("smallest-HRS samples do not differ")
-    return norm.sf((np.log(hrs_ohm) - mean) / sigma)
+    if np.any(excess < 0):
+        raise MeasureError("a smallest-HRS sample lies below RON")
+    scale = np.sqrt(np.mean(excess ** 2))
+    if scale <= 0:
+        raise MeasureError("smallest-HRS samples all at RON")
+    return np.minimum(1.0, 2.0 * norm.sf((np.asarray(hrs_ohm, dtype=float) - RON) / scale))
 
 
 def array_fail_probability(bit_probability, bits=BITS):
     """Probability that at least one of the bits fails."""
-    return -np.expm1(bits * np.log1p(-np.asarray(bit_probability, dtype=float)))
+    with np.errstate(divide="ignore"):
+        return -np.expm1(bits * np.log1p(-np.asarray(bit_probability, dtype=float)))
 
 
 # ----------------------------------------------------------------------------

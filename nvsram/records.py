@@ -2,7 +2,6 @@
 # records.py : restore and read error records from the model
 # ============================================================================
 import argparse
-import csv
 import re
 import sys
 from pathlib import Path
@@ -13,6 +12,9 @@ from nvsram import MeasureError
 from nvsram import model
 
 CORNERS = ["typ", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
+
+# typ and ff_hot, and sf_hot and fs_hot, lie close: dashes tell them apart
+STYLES = {"typ": "-", "ss_cold": "-", "ff_hot": "--", "sf_hot": "-", "fs_hot": "--"}
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
@@ -55,22 +57,30 @@ def model_runs(folder):
 
 
 def offsets(folder):
-    """Sense-amplifier offsets (V) by corner from a sa_offset run."""
-    path = Path(folder) / "spec" / "values.csv"
+    """Sense-amplifier offsets (V) by corner, one from each sa_offset run."""
+    base = Path(folder) / "spec" / "sa_offset"
+    if not base.is_dir():
+        raise MeasureError(f"{base} not found")
     found = {}
-    try:
-        with path.open() as stream:
-            for row in csv.DictReader(stream):
-                if row["row"] != "sa_offset":
-                    continue
-                corner = row["where"].split()[0]
-                found.setdefault(corner, []).append(float(row["value"]) * 1e-3)
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from None
-    except (KeyError, ValueError) as error:
-        raise MeasureError(f"{path} is garbled: {error}") from None
+    for run in sorted(base.iterdir()):
+        match = SAMPLE.match(run.name)
+        if not match:
+            continue
+        log = run / "run.log"
+        try:
+            text = log.read_text()
+        except OSError as error:
+            raise MeasureError(f"cannot read {log}: {error}") from None
+        values = [value for name, value in FIGURE.findall(text) if name == "offset_mv"]
+        if len(values) != 1:
+            raise MeasureError(f"{log} has {len(values)} offset_mv lines, not 1")
+        try:
+            offset = float(values[0]) * 1e-3
+        except ValueError:
+            raise MeasureError(f"{log}: offset_mv is not a number") from None
+        found.setdefault(match.group(1), []).append(offset)
     if not found:
-        raise MeasureError(f"{path} holds no sa_offset values")
+        raise MeasureError(f"{base} holds no sample runs")
     return {corner: np.array(values) for corner, values in found.items()}
 
 
@@ -118,24 +128,26 @@ def write_table(path, restore, read, runs, run_name):
     lines = [
         "Restore and read errors from the model",
         "",
-        f"Run: {run_name}. The model (nvsram/model.py) takes its parameters",
-        "from each seed's model bench run; a cell's smallest restoring HRS is",
-        "taken as lognormal over the seeds.",
+        f"Run: {run_name}.",
+        "Generator: nvsram/records.py. The model (nvsram/model.py) takes its",
+        "parameters from each seed's model bench run. Each cell holds the data",
+        "its own imbalance works against, and its smallest restoring HRS",
+        "exceeds RON by a half-normal amount scaled to the seeds' rms excess.",
         "",
         "Restore: smallest restoring HRS of one cell, and the probability that",
         "one of 256 bits fails to restore at a given HRS.",
         "",
-        f"{'corner':<9} {'seeds':>5} {'median':>8} {'sigma':>6} {'worst':>8}"
+        f"{'corner':<9} {'seeds':>5} {'median':>8} {'rms exc':>8} {'worst':>8}"
         + "".join(f" {'P256 ' + format(h / 1e3, 'g') + 'k':>11}" for h in HRS_POINTS)
         + f" {'HRS P256=1e-6':>14}",
-        f"{'':<9} {'':>5} {'kOhm':>8} {'ln':>6} {'kOhm':>8}"
+        f"{'':<9} {'':>5} {'kOhm':>8} {'kOhm':>8} {'kOhm':>8}"
         + "".join(f" {'':>11}" for _ in HRS_POINTS) + f" {'kOhm':>14}",
     ]
     for corner in CORNERS:
         smallest, bit, array = restore[corner]
-        logs = np.log(smallest)
-        row = (f"{corner:<9} {smallest.size:>5d} {np.exp(np.median(logs)) / 1e3:>8.2f} "
-               f"{logs.std(ddof=1):>6.3f} {smallest.max() / 1e3:>8.2f}")
+        excess = np.sqrt(np.mean((smallest - model.RON) ** 2))
+        row = (f"{corner:<9} {smallest.size:>5d} {np.median(smallest) / 1e3:>8.2f} "
+               f"{excess / 1e3:>8.2f} {smallest.max() / 1e3:>8.2f}")
         for hrs in HRS_POINTS:
             row += f" {float(np.interp(hrs, HRS_AXIS, array)):>11.3g}"
         row += f" {crossing(HRS_AXIS, array, 1e-6) / 1e3:>14.2f}"
@@ -176,8 +188,8 @@ def plot_restore(path, restore, runs, run_name):
     figure, (bit_axes, array_axes) = plt.subplots(1, 2, figsize=(10, 4.2))
     for corner in CORNERS:
         _, bit, array = restore[corner]
-        bit_axes.semilogy(HRS_AXIS / 1e3, bit, label=corner)
-        array_axes.semilogy(HRS_AXIS / 1e3, array, label=corner)
+        bit_axes.semilogy(HRS_AXIS / 1e3, bit, STYLES[corner], label=corner)
+        array_axes.semilogy(HRS_AXIS / 1e3, array, STYLES[corner], label=corner)
 
     # transistor points at typ: the share of seeds whose bisected smallest
     # HRS lies above each seed's own value
@@ -205,7 +217,7 @@ def plot_read(path, read, run_name):
 
     figure, axes = plt.subplots(figsize=(6, 4.2))
     for corner in CORNERS:
-        axes.semilogy(SPLIT_AXIS * 1e3, read[corner][3], label=corner)
+        axes.semilogy(SPLIT_AXIS * 1e3, read[corner][3], STYLES[corner], label=corner)
     axes.set_xlabel("bitline split at sae (mV)")
     axes.set_ylabel("read error rate")
     axes.set_ylim(1e-15, 1)

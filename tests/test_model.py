@@ -169,17 +169,20 @@ def test_latch_that_never_decides_fails():
 # ----------------------------------------------------------------------------
 # statistics and read
 # ----------------------------------------------------------------------------
-def test_bit_fail_probability_is_the_lognormal_tail():
-    rng = np.random.default_rng(3)
-    samples = np.exp(np.log(15e3) + 0.2 * rng.standard_normal(40))
-    mean, sigma = np.log(samples).mean(), np.log(samples).std(ddof=1)
-    assert model.bit_fail_probability(np.exp(mean), samples) == pytest.approx(0.5)
-    assert model.bit_fail_probability(np.exp(mean + sigma), samples) == \
-        pytest.approx(norm.sf(1.0), rel=1e-9)
+def test_bit_fail_probability_is_the_half_normal_tail():
+    # excesses of 1, 5 and 7 kOhm have an rms of 5 kOhm
+    samples = model.RON + np.array([1e3, 5e3, 7e3])
+    assert model.bit_fail_probability(model.RON, samples) == pytest.approx(1.0)
+    assert model.bit_fail_probability(model.RON + 5e3, samples) == \
+        pytest.approx(2 * norm.sf(1.0), rel=1e-9)
+    assert model.bit_fail_probability(model.RON + 15e3, samples) == \
+        pytest.approx(2 * norm.sf(3.0), rel=1e-9)
     with pytest.raises(MeasureError):
-        model.bit_fail_probability(20e3, [15e3, 15e3, 15e3])
+        model.bit_fail_probability(20e3, [model.RON] * 3)
     with pytest.raises(MeasureError):
         model.bit_fail_probability(20e3, [15e3, np.nan, 16e3])
+    with pytest.raises(MeasureError):
+        model.bit_fail_probability(20e3, [15e3, 9e3, 16e3])
 
 
 def test_array_fail_probability():
@@ -346,19 +349,25 @@ def test_records_refuse_a_failed_run(tmp_path):
         records.model_runs(tmp_path)
 
 
+def write_offset(folder, corner, sample, text):
+    run = folder / "spec" / "sa_offset" / f"{corner}_sample_{sample}"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(text)
+
+
 def test_records_offsets_by_corner(tmp_path):
-    spec = tmp_path / "spec"
-    spec.mkdir()
-    (spec / "values.csv").write_text(
-        "row,where,value,unit,netlist\n"
-        "sa_offset,typ sample 1,4.0,mV,schematic\n"
-        "sa_offset,ff_hot sample 1,-6.0,mV,schematic\n"
-        "sa_offset,typ sample 2,-2.0,mV,schematic\n")
+    write_offset(tmp_path, "typ", 1, "Note: x\noffset_mv = 4.0\ndelay_ps = 500\n")
+    write_offset(tmp_path, "ff_hot", 1, "offset_mv = -6.0\n")
+    write_offset(tmp_path, "typ", 2, "offset_mv = -2.0\n")
     found = records.offsets(tmp_path)
-    assert found["typ"] == pytest.approx([4e-3, -2e-3])
+    assert sorted(found["typ"]) == pytest.approx([-2e-3, 4e-3])
     assert found["ff_hot"] == pytest.approx([-6e-3])
-    (spec / "values.csv").write_text("row,where\nsa_offset,typ sample 1\n")
-    with pytest.raises(MeasureError, match="garbled"):
+
+
+def test_records_refuse_a_run_without_offset(tmp_path):
+    write_offset(tmp_path, "typ", 1, "offset_mv = 4.0\n")
+    write_offset(tmp_path, "typ", 2, "error: q did not flip within +-100 mV, no offset\n")
+    with pytest.raises(MeasureError, match="0 offset_mv"):
         records.offsets(tmp_path)
 
 
