@@ -124,6 +124,11 @@ def crossing(axis, curve, level):
 # ----------------------------------------------------------------------------
 # outputs
 # ----------------------------------------------------------------------------
+def worst_error(figures):
+    return max(abs(run["hrs_model_kohm"] - run["hrs_tran_kohm"]) / run["hrs_tran_kohm"] * 100
+               for run in figures)
+
+
 def write_table(path, restore, read, runs, run_name):
     lines = [
         "Restore and read errors from the model",
@@ -160,7 +165,9 @@ def write_table(path, restore, read, runs, run_name):
         "",
         f"At typ the transistor bisection of the same {transistor.size} seeds gives a",
         f"median of {np.median(transistor):.2f} kOhm and a worst of {transistor.max():.2f} kOhm;",
-        f"the model is within {error.max():.1f}% of it on every seed.",
+        f"the model is within {error.max():.1f}% of it on every seed. Worst model",
+        "error at the other corners, where no row holds it: "
+        + ", ".join(f"{corner} {worst_error(runs[corner]):.1f}%" for corner in CORNERS[1:]) + ".",
         "",
         "Read: error rate of one read against the bitline split at sae, from the",
         "sense amplifier's offset over the sa_offset seeds and the bitline noise.",
