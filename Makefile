@@ -10,10 +10,10 @@ CYCLE_OUT := build/cycle
 CYCLE_RUN := $(CYCLE_OUT)/spec/cycle_checker/typ
 CELL := xdut.xarray.xt0_0
 
-.PHONY: all tools netlists layout layout-png cycle crossings records test pytest signoff clean \
-        rtl seq-bench seq-reset seq-flow
+.PHONY: all tools netlists layout layout-png cosim cycle cycle-seq crossings records test pytest \
+        signoff clean rtl seq-bench seq-reset seq-flow
 
-all: tools build/rnvm.osdi layout rtl
+all: tools build/rnvm.osdi layout rtl cosim
 
 # ----------------------------------------------------------------------------
 # set-up
@@ -61,6 +61,12 @@ cycle: all
 		--vdda "v(xdut.vdda)" \
 		--q1 "v($(CELL).xc0_1_q)" --qb1 "v($(CELL).xc0_1_qb)" \
 		--q0 "v($(CELL).xc0_0_q)" --qb0 "v($(CELL).xc0_0_qb)" --bitline "v(xdut.bl0)"
+
+# the same power cycle with the sequencer's RTL in the loop (d_cosim), at
+# typical, outside CI
+cycle-seq: all
+	$(SIGNOFF) sim loop/loop.toml cycle_seq_checker --corner typ --samples 0 \
+		--out build/cycle-seq
 
 # each block's shortest bench once at the crossings, outside CI; the
 # results are recorded in doc/notes.rst
@@ -126,3 +132,10 @@ seq-reset:
 
 seq-flow:
 	flow/run.sh $(SEQ_OUT)/flow
+
+# the sequencer for the cycle benches, run inside ngspice by d_cosim
+cosim: build/sequencer_cosim.vvp
+
+build/sequencer_cosim.vvp: benches/sequencer_cosim.sv $(SEQ_RTL) | tools
+	mkdir -p build
+	iverilog -g2012 -Wall -o $@ benches/sequencer_cosim.sv $(SEQ_RTL)

@@ -2,10 +2,13 @@
 # ============================================================================
 # make_cycle.py : types out the macro benches and their schedules
 # ============================================================================
-"""Writes benches/cycle_checker.sp, benches/cycle_inverse.sp, benches/read.sp and
-the schedules that nvsram.cycle reads after each power-cycle run."""
+"""Writes benches/cycle_checker.sp and cycle_inverse.sp (store, power-off and
+restore driven by the bench), cycle_seq_checker.sp and cycle_seq_inverse.sp
+(the same from the sequencer through d_cosim), benches/read.sp and the
+schedules that nvsram.cycle reads after each power-cycle run."""
 
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -28,6 +31,19 @@ RESTORE_WAIT = 100.0  # VDD up with pwr_en low before the restore
 RESTORE_LEAD = 50.0   # nv_restore before pwr_en
 RESTORE_HOLD = 1200.0 # nv_restore falls this long after pwr_en
 EDGE = 0.1
+LARGEST_STEP = 1.0
+
+# sequencer, ns: its clock rises half-way between the bench's edges, which
+# fall on whole nanoseconds, and its outputs move on the rising edge
+SAMPLE_AFTER = 0.5    # a request is taken at the next rising edge
+REQUEST_NS = 10.0     # width of the bench's store and restore requests
+STORE_ARM = 1.0       # sequencer periods from nv_store's rise to the first word's address
+ADDRESS_SETUP = 2.0   # sequencer periods from a word's address to its pulse
+PULSE_GAP = 2.0
+RESET_HOLD = 50.0     # the sequencer's reset is released this long after VDD is up
+SEQUENCER_LEAD = 51.0 # its nv_restore before pwr_en, a period over the 50 ns minimum
+OUTPUT_DELAY = 1.0    # d_cosim's output delay, one sequencer period
+EDGE_LAG = 0.5        # a pin's edge may trail its output by this much (bridge and buffer)
 
 CHECKER = [0xAAAA if word % 2 == 0 else 0x5555 for word in range(WORDS)]
 INVERSE = [0xFFFF ^ value for value in CHECKER]
@@ -61,13 +77,22 @@ class Wave:
 
 
 class Program:
-    def __init__(self):
+    """The bench's schedule. With a sequencer, the macro's store, restore and
+    header pins come from it and the bench drives its requests, its reset and
+    the host address instead."""
+
+    def __init__(self, sequenced=False):
         self.time = START
-        self.waves = {name: Wave() for name in
-                      ["clk", "we", "nv_store", "nv_set", "nv_reset", "nv_restore"]
-                      + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]}
-        self.waves["pwr_en"] = Wave(1)
-        self.reads, self.stores = [], []
+        self.sequenced = sequenced
+        pins = [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
+        if sequenced:
+            names = ["clk", "we"] + pins + ["rst_n", "store_req", "restore_req"]
+        else:
+            names = ["clk", "we", "nv_store", "nv_set", "nv_reset", "nv_restore"] + pins
+        self.waves = {name: Wave() for name in names}
+        if not sequenced:
+            self.waves["pwr_en"] = Wave(1)
+        self.reads, self.stores, self.edges = [], [], []
         self.supply = [(0.0, 1)]
 
     def address(self, word):
@@ -91,6 +116,9 @@ class Program:
         self.access(word)
         self.reads.append({"t_ns": self.time + 0.9, "word": word, "expect": expect, "restore": restore})
 
+    # ------------------------------------------------------------------------
+    # driven by the bench
+    # ------------------------------------------------------------------------
     def store(self, words):
         """Store of the given words: the RESET of every word, then the SET of
         every word. The bitlines then fall to VSS once and rise to VDD once in
@@ -125,22 +153,103 @@ class Program:
         self.time = self.restore_end + 20
 
 
-def cycle_program(pattern, other):
-    program = Program()
+    # ------------------------------------------------------------------------
+    # with the sequencer
+    # ------------------------------------------------------------------------
+    def request(self, name, time):
+        """A request pulse from the bench, and the sequencer's clock edge that takes it."""
+        if time != int(time):
+            raise ValueError(f"{name} at {time} ns would meet the sequencer's clock edge")
+        self.waves[name].set(time, 1)
+        self.waves[name].set(time + REQUEST_NS, 0)
+        return time + SAMPLE_AFTER
+
+    def edge(self, name, pin, rising, clock):
+        self.edges.append({"meas": name, "pin": pin, "rise": rising, "ns": clock + OUTPUT_DELAY})
+
+    def sequenced_store(self, start, judged):
+        """The sequencer's store from its clock edge `start`, where nv_store
+        rises: after STORE_ARM periods, per word, the address, ADDRESS_SETUP
+        periods, the pulse, PULSE_GAP periods; RESET of every word, then SET of
+        every word. Returns the end of the store, where nv_store falls. The
+        windows of store_pj and the pulse edges at the pins are kept for the
+        store that is judged."""
+        time = start + STORE_ARM
+        windows = {word: [] for word in range(WORDS)}
+        for pin, length in (("nv_reset", RESET_NS), ("nv_set", SET_NS)):
+            slot = ADDRESS_SETUP + length + PULSE_GAP
+            for word in range(WORDS):
+                windows[word].append([time + OUTPUT_DELAY + 0.5, time + OUTPUT_DELAY + slot - 1])
+                if judged:
+                    kind = pin[3:]
+                    self.edge(f"{kind}_w{word:02d}_rise", pin, True, time + ADDRESS_SETUP)
+                    self.edge(f"{kind}_w{word:02d}_fall", pin, False, time + ADDRESS_SETUP + length)
+                time += slot
+        if judged:
+            self.stores += [{"word": word, "windows": windows[word]} for word in range(WORDS)]
+        return time
+
+    def sequenced_power_cycle(self):
+        """store_req; the sequencer stores every word and drops pwr_en; VDD falls
+        with the sequencer held in reset until VDD is back; restore_req; the
+        restore and the store that ends it."""
+        taken = self.request("store_req", self.time + ADDRESS_AFTER)
+        self.store_start = taken
+        self.store_end = self.sequenced_store(taken, judged=True)
+
+        fall = self.store_end + OFF_LEAD
+        rise = fall + VDD_EDGE + VDD_OFF
+        self.supply += [(fall, 1), (fall + VDD_EDGE, 0), (rise, 0), (rise + VDD_EDGE, 1)]
+        self.waves["rst_n"].set(math.ceil(fall), 0)
+        self.waves["rst_n"].set(math.ceil(rise + VDD_EDGE + RESET_HOLD), 1)
+        self.vdd_off = (fall, rise)
+
+        restore = self.request("restore_req", math.ceil(rise + VDD_EDGE + RESTORE_WAIT))
+        self.pwr_en_rise = restore + SEQUENCER_LEAD
+        self.restore_end = self.pwr_en_rise + RESTORE_HOLD
+        self.edge("restore_rise", "nv_restore", True, restore)
+        self.edge("pwr_en_rise", "pwr_en", True, self.pwr_en_rise)
+        self.edge("restore_fall", "nv_restore", False, self.restore_end)
+
+        done = self.sequenced_store(self.restore_end, judged=False)
+        self.time = CYCLE * (done // CYCLE + 1)
+
+
+def write_and_read(program, pattern):
     for word in range(WORDS):
         program.write(word, pattern[word])
     for word in range(WORDS):
         program.read(word, pattern[word])
+
+
+def read_back(program, pattern):
+    for word in range(WORDS):
+        program.read(word, pattern[word], restore=True)
+    program.time += 10
+    return program
+
+
+def cycle_program(pattern, other):
+    program = Program()
+    write_and_read(program, pattern)
     program.store_start = program.time
     program.store(range(WORDS))
     program.store_end = program.time
     for word in range(WORDS):
         program.write(word, other[word])
     program.power_cycle()
-    for word in range(WORDS):
-        program.read(word, pattern[word], restore=True)
-    program.time += 10
-    return program
+    return read_back(program, pattern)
+
+
+def sequenced_program(pattern):
+    """The sequencer's reset is released early in the run; the bench then
+    writes and reads the pattern, asks for the store and, once VDD is back,
+    for the restore, and reads every word after the restore's own store."""
+    program = Program(sequenced=True)
+    program.waves["rst_n"].set(START / 4, 1)
+    write_and_read(program, pattern)
+    program.sequenced_power_cycle()
+    return read_back(program, pattern)
 
 
 def devices(pattern):
@@ -164,13 +273,54 @@ def supply_lines(program):
             f"vdriver driver 0 pwl({points})"]
 
 
+BENCH_INPUTS = ["clk", "we"] + [f"d{bit}" for bit in range(BITS)]
+SEQUENCER_IN = ["a3", "a2", "a1", "a0", "restore_req", "store_req", "rst_n"]
+SEQUENCER_OUT = ["off_ready", "busy", "header_off", "nv_restore", "nv_reset", "nv_set", "nv_store",
+                 "a3", "a2", "a1", "a0"]
+SEQUENCER_PINS = ["nv_restore", "nv_reset", "nv_set", "nv_store", "a3", "a2", "a1", "a0"]
+
+
 def stimulus(program):
-    lines = ["* inputs, each through a kit buffer"]
-    for name, wave in program.waves.items():
-        lines += wave.pwl(f"_{name}", f"{name}_in")
-    lines.append("")
-    for name in program.waves:
-        lines.append(f"xb_{name} {name} {name}_in driver 0 sg13g2_buf_2")
+    if not program.sequenced:
+        lines = ["* inputs, each through a kit buffer"]
+        for name, wave in program.waves.items():
+            lines += wave.pwl(f"_{name}", f"{name}_in")
+        lines.append("")
+        for name in program.waves:
+            lines.append(f"xb_{name} {name} {name}_in driver 0 sg13g2_buf_2")
+    else:
+        lines = ["* bench sources: the macro's clock, write enable and data, and the",
+                 "* sequencer's reset, requests and host address"]
+        for name, wave in program.waves.items():
+            lines += wave.pwl(f"_{name}", f"{name}_in")
+        digital_in = " ".join(f"{name}_bit" for name in SEQUENCER_IN)
+        digital_out = " ".join(f"{name}_seq" for name in SEQUENCER_OUT)
+        lines += ["", "* sequencer, in Icarus: one input and one output vector, most significant bit",
+                  "* first. The bridges would add 1 ns by default. d_cosim cannot go back, so its",
+                  "* outputs take one sequencer period, no less than the largest step: an edge",
+                  "* then never cuts the step under way, and the co-simulation never runs ahead",
+                  "* of a step that is rejected.",
+                  f"abench [{' '.join(f'{name}_in' for name in SEQUENCER_IN)}] [{digital_in}] bench_bits",
+                  ".model bench_bits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+                  f"asequencer [{digital_in}] [{digital_out}] sequencer",
+                  '.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer_cosim.vvp"]',
+                  f"+ delay={OUTPUT_DELAY:g}n",
+                  "",
+                  "* sequencer outputs as 100 ps edges. pwr_en leaves the wrapper inverted, since",
+                  "* d_cosim holds every output at 0 for the operating point and the run starts",
+                  "* with the header on.",
+                  f"apins [{' '.join(f'{name}_seq' for name in SEQUENCER_PINS)}]"
+                  f" [{' '.join(f'{name}_out' for name in SEQUENCER_PINS)}] pin_levels",
+                  "aheader [header_off_seq] [pwr_en_out] header_levels",
+                  ".model pin_levels dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}",
+                  "+ t_rise=100p t_fall=100p",
+                  ".model header_levels dac_bridge out_low={vdd} out_high=0 out_undef={vdd/2}",
+                  "+ t_rise=100p t_fall=100p",
+                  "", "* macro inputs, each through a kit buffer"]
+        for name in BENCH_INPUTS:
+            lines.append(f"xb_{name} {name} {name}_in driver 0 sg13g2_buf_2")
+        for name in SEQUENCER_PINS[::-1] + ["pwr_en"]:
+            lines.append(f"xb_{name} {name} {name}_out driver 0 sg13g2_buf_2")
     lines += ["", "* output loads"]
     lines += [f"xl_q{bit} load{bit} q{bit} driver 0 sg13g2_buf_2" for bit in range(BITS)]
     return lines
@@ -202,6 +352,33 @@ def state(row, column, side):
     return f"v(xdut.xarray.xm{row}_{column}{side}.s)"
 
 
+def device_measures(stored, restored):
+    measures = []
+    for row in range(WORDS):
+        for column in range(BITS):
+            for side in "lr":
+                measures.append(f"meas tran store_r{row:02d}c{column:02d}{side} find {state(row, column, side)} at={stored:g}n")
+                measures.append(f"meas tran restore_r{row:02d}c{column:02d}{side} find {state(row, column, side)} at={restored:g}n")
+    return measures
+
+
+def written(kept, probes):
+    return ["set wr_singlescale", "set wr_vecnames",
+            "wrdata cycle.txt " + " ".join(kept[:20]),
+            "wrdata restore.txt v(xdut.vdda) " + " ".join(probes), "quit", ".endc", ""]
+
+
+def schedule_of(program, pattern, shift, sequenced):
+    """What nvsram.cycle reads; shift moves the header's edges to the pins."""
+    return {
+        "data": "cycle.txt", "log": "run.log",
+        "q": [f"v(q{bit})" for bit in range(BITS)], "vdd": "v(vdd)", "vdda": "v(xdut.vdda)",
+        "supply_current": "i(vsupply)", "reads": program.reads, "stores": program.stores,
+        "pwr_en_rise_ns": program.pwr_en_rise + shift, "restore_end_ns": program.restore_end + shift,
+        "devices": devices(pattern), "sequencer": sequenced,
+    }
+
+
 def cycle_deck(name, pattern, other, r0):
     program = cycle_program(pattern, other)
     words = "checkerboard" if pattern == CHECKER else "inverse checkerboard"
@@ -211,12 +388,7 @@ def cycle_deck(name, pattern, other, r0):
                     "pwr_en low, restore by the header ramp and read every word again."])
     lines += supply_lines(program) + [""] + stimulus(program) + [""] + macro(r0) + [""]
     stored, restored = program.store_end - 0.5, program.restore_end + 15
-    measures = []
-    for row in range(WORDS):
-        for column in range(BITS):
-            for side in "lr":
-                measures.append(f"meas tran store_r{row:02d}c{column:02d}{side} find {state(row, column, side)} at={stored:g}n")
-                measures.append(f"meas tran restore_r{row:02d}c{column:02d}{side} find {state(row, column, side)} at={restored:g}n")
+    measures = device_measures(stored, restored)
     kept = ([f"v(q{bit})" for bit in range(BITS)] + ["v(vdd)", "v(xdut.vdda)", "i(vsupply)", "v(pwr_en)"]
             + [state(row, column, side) for row in range(WORDS) for column in range(BITS) for side in "lr"])
     probes = ["v(xdut.xarray.xt0_0.xc0_0_q)", "v(xdut.xarray.xt0_0.xc0_0_qb)",
@@ -228,17 +400,63 @@ def cycle_deck(name, pattern, other, r0):
               f".tran 0.1n {program.time:g}n 0 0.5n", "",
               "* quit ends the batch run here: without it ngspice -b runs the .tran again",
               ".control", "run", "",
-              *measures, "",
-              "set wr_singlescale", "set wr_vecnames",
-              "wrdata cycle.txt " + " ".join(kept[:20]),
-              "wrdata restore.txt v(xdut.vdda) " + " ".join(probes), "quit", ".endc", ""]
-    schedule = {
-        "data": "cycle.txt", "log": "run.log",
-        "q": [f"v(q{bit})" for bit in range(BITS)], "vdd": "v(vdd)", "vdda": "v(xdut.vdda)",
-        "supply_current": "i(vsupply)", "reads": program.reads, "stores": program.stores,
-        "pwr_en_rise_ns": program.pwr_en_rise, "restore_end_ns": program.restore_end,
-        "devices": devices(pattern),
-    }
+              *measures, "", *written(kept, probes)]
+    return lines, schedule_of(program, pattern, 0.0, False)
+
+
+
+def sequenced_deck(name, pattern, r0):
+    program = sequenced_program(pattern)
+    words = "checkerboard" if pattern == CHECKER else "inverse checkerboard"
+    lines = header(f"{name}.sp : whole power cycle of the macro, {words}",
+                   [f"Every memristor starts at {r0 / 1e3:g} kOhm. Write and read the pattern; the",
+                    "sequencer stores all 16 words and drops pwr_en; VDD is cut for 200 ns and",
+                    "brought back with the sequencer in reset; the sequencer restores by the header",
+                    "ramp and stores every word again; every word is read."])
+    lines += supply_lines(program) + [""] + stimulus(program) + [""] + macro(r0) + [""]
+
+    # the states after the restore are read before its store's first pulse
+    stored = program.store_end + OUTPUT_DELAY - 0.5
+    restored = program.restore_end + OUTPUT_DELAY + 1
+    measures = device_measures(stored, restored)
+    counts = {}
+    edges = []
+    for edge in program.edges:
+        key = (edge["pin"], edge["rise"])
+        counts[key] = counts.get(key, 0) + 1
+        direction = "rise" if edge["rise"] else "fall"
+        edges.append(f"meas tran {edge['meas']} when v({edge['pin']})=$&pin_threshold"
+                     f" {direction}={counts[key]}")
+
+    kept = ([f"v(q{bit})" for bit in range(BITS)] + ["v(vdd)", "v(xdut.vdda)", "i(vsupply)", "v(pwr_en)"]
+            + ["v(nv_reset)", "v(nv_set)", "v(nv_restore)"]
+            + [state(row, column, side) for row in range(WORDS) for column in range(BITS) for side in "lr"])
+    probes = ["v(xdut.xarray.xt0_0.xc0_0_q)", "v(xdut.xarray.xt0_0.xc0_0_qb)",
+              "v(xdut.xarray.xt0_0.xc0_1_q)", "v(xdut.xarray.xt0_0.xc0_1_qb)", "v(xdut.bl0)"]
+    lines += ["", ".save " + " ".join(kept[:23] + probes)]
+    lines += [".save " + " ".join(kept[index:index + 8]) for index in range(23, len(kept), 8)]
+    lines += ["", "* the pins' edges are timed at half of the corner's VDD", ".csparam pin_threshold={vdd/2}"]
+    lines += ["", "* largest step 1 ns: Newton failed at VDD rise with 2 ns on the schematic tile,",
+              "* and a latch decides in the restore",
+              f".tran {LARGEST_STEP / 10:g}n {program.time:g}n 0 {LARGEST_STEP:g}n", "",
+              "* quit ends the batch run here: without it ngspice -b runs the .tran again",
+              ".control",
+              "* An XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit.",
+              "* The bridges and the co-simulation hold no analog state, so the default stays.",
+              "set xtrtol=7", "run", "",
+              *measures, "", "* the sequencer's edges at the macro's pins", *edges, "",
+              *written(kept, probes)]
+    schedule = schedule_of(program, pattern, OUTPUT_DELAY, True)
+    schedule.update({
+        "edges": [{"meas": edge["meas"], "ns": edge["ns"]} for edge in program.edges],
+        "edge_lag_ns": EDGE_LAG,
+        "pulses": {
+            "reset_ns": [[f"reset_w{word:02d}_rise", f"reset_w{word:02d}_fall"] for word in range(WORDS)],
+            "set_ns": [[f"set_w{word:02d}_rise", f"set_w{word:02d}_fall"] for word in range(WORDS)],
+            "restore_lead_ns": [["restore_rise", "pwr_en_rise"]],
+            "restore_ns": [["pwr_en_rise", "restore_fall"]],
+        },
+    })
     return lines, schedule
 
 
@@ -291,8 +509,12 @@ def read_deck():
 def main():
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
     out.mkdir(parents=True, exist_ok=True)
-    for name, pattern, other, r0 in (("cycle_checker", CHECKER, INVERSE, 10e3), ("cycle_inverse", INVERSE, CHECKER, 100e3)):
-        lines, schedule = cycle_deck(name, pattern, other, r0)
+    decks = [cycle_deck("cycle_checker", CHECKER, INVERSE, 10e3),
+             cycle_deck("cycle_inverse", INVERSE, CHECKER, 100e3),
+             sequenced_deck("cycle_seq_checker", CHECKER, 10e3),
+             sequenced_deck("cycle_seq_inverse", INVERSE, 100e3)]
+    for name, (lines, schedule) in zip(["cycle_checker", "cycle_inverse", "cycle_seq_checker",
+                                        "cycle_seq_inverse"], decks):
         (out / f"{name}.sp").write_text("\n".join(lines))
         (out / f"{name}.schedule.json").write_text(json.dumps(schedule, indent=1) + "\n")
     (out / "read.sp").write_text("\n".join(read_deck()))

@@ -713,6 +713,109 @@ carries it as a fixed RESET charge per device, taken from its reference
 restore. It costs a few percent of the LRS before a disturb of several
 times that during the ramp, and it has not been traced further.
 
+1.45 Cycle run took 21 minutes on the extracted tile
+----------------------------------------------------
+cycle_checker at typical took 1281 s of analysis on one thread, against
+the 10-minute budget. A copy that stops at each phase boundary and prints
+``rusage`` (section 2.4) showed 770 s in the 64 accesses, 319 s in the
+store and 170 s in the power cycle, with 4 Newton iterations a time point
+throughout. An access costs about 120 points: some 50 at each of its
+clock and address edges and the rest at the 0.5 ns largest step between
+them. Only the VDD rise and the restore need a fine step (1.37), so the
+deck was first given no largest step outside them: ``.tran 1n`` with
+ngspice's nostepsizelimit toggled at two stops, 1 ns from 10 ns before VDD
+rises to 10 ns after the restore ends and a fiftieth of the run elsewhere.
+That run took 11,473 time points against 14,907, with every figure within
+1.4% (hrs_min_kohm 85.87 against 84.68, store_pj 58.24 against 57.43 pJ),
+and with the restore's step halved no figure moved by more than 0.02%.
+It could not be kept once the sequencer drove the store (1.48), and the
+decks now step at most 1 ns over the whole cycle. Looser Newton
+tolerances (abstol 1e-10, vntol 1e-5 or 1e-4) saved under 4% of the
+iterations of the writes and a raised trtol 9%; the trapezoidal method
+saved 22% but was not taken, because gear was chosen against timestep
+failures at the corners. The budget stays missed: the edges of the
+accesses and stores set the cost (section 2.4).
+
+1.46 XSPICE devices lowered trtol for the whole circuit
+-------------------------------------------------------
+The first deck with the sequencer's bridges printed "Reducing trtol to 1
+for xspice 'A' devices": once an XSPICE device is in the circuit,
+ngspice tightens the truncation error of every device sevenfold, and so
+shortens every step at the edges that set the cycle run's cost. The bridges and the
+co-simulation hold no analog state, so the decks set ``xtrtol=7`` and
+keep the default.
+
+1.47 Sequencer vector reversed at the d_cosim instance
+------------------------------------------------------
+In the first run of the wrapper in a small deck, the sequencer started a
+restore as soon as its reset was released. The deck listed the input
+nodes from bit 0 upwards, while d_cosim gives the first node of its
+vector to the most significant bit, so the host address landed on the
+requests. The decks now list both vectors most significant bit first, as
+the wrapper's concatenations read.
+
+1.48 d_cosim started the sequencer's outputs at 0 and ran ahead
+---------------------------------------------------------------
+d_cosim holds every output at 0 for the operating point, so pwr_en came
+up 50 ps into the run with the array's latches already set by ``.ic``.
+The wrapper now exports pwr_en inverted and an inverting bridge restores
+it, so the header is on from the operating point. The sequencer reaches
+its idle state with the header on only through a restore and its store,
+about 2 us of simulation, so the wrapper loads that state by name
+(idle_on, idle_off and pwr_en, forced through the opening reset and then
+released).
+
+d_cosim cannot undo a step of the co-simulation. With outputs 10 ps late,
+cycle_checker at typical printed "time reversal" at every host address
+change: d_cosim cut the analog step to each new output, the shorter step
+was rejected in turn, and Icarus stood ahead of the accepted time. With
+200 ps, the same happened at the store's pulse edges, where the steps are
+longer (46 times in cycle_inverse), and cycle_checker stopped with
+"timestep too small" at node vdd at 372.7 ns, at the end of word 1's
+RESET. The outputs now take one sequencer period (1 ns), no less than the
+largest step, so no output edge ever cuts a step. The schedule's pin
+times include that period, and each run checks every pulse edge at the
+pins against them (nvsram.cycle).
+
+1.49 The store now ends in the power-off
+----------------------------------------
+The sequencer drops pwr_en at the end of a store that store_req starts,
+so the inverse pattern can no longer be written between the store and
+the power-off, as the decks did before. VDDA is discharged within 11 ns
+of pwr_en's fall (1.23) and stays off 200 ns, so that write carried no
+charge into the restore. The cycle benches now write and read the
+pattern, store and power off through the sequencer, restore, let the
+sequencer store every word again and read every word: 48 accesses and
+two stores against 64 accesses and one store.
+
+1.50 cycle_inverse stopped in the store at ss_cold (open)
+---------------------------------------------------------
+With the decks of 1.48 and the sense amplifier and rail decoupling of
+main, cycle_inverse at ss_cold stopped at 716.1 ns with "timestep too
+small" at node vdd, 0.6 ns after word 4's address reached the pins in the
+SET phase of the power-off store. No co-simulation message preceded it.
+The deck before the sequencer, with main's changes and its 0.5 ns
+largest step, ran the same corner past the whole store (to 1070 ns, where
+the check was stopped). The stop therefore lies in this deck, in its 1 ns
+largest step or in the sequencer's edges; halving the step would need the
+co-simulation's output delay halved with it (1.48), and was not run.
+
+1.51 The sign-off's cycle benches keep their own drive
+------------------------------------------------------
+With 1.50 open and a cycle run of 25 minutes at the 1 ns step that the
+co-simulation needs, the decks of 1.45 to 1.50 are not yet fit for the
+ten cycle runs of CI. benches/make_cycle.py therefore writes both: the
+sign-off's cycle_checker and cycle_inverse drive the store, power-off
+and restore pins from bench sources as before (0.5 ns largest step,
+inverse write before the power-off), and cycle_seq_checker and
+cycle_seq_inverse take them from the sequencer. The latter sit in
+loop/loop.toml, outside signoff/, with their own rows on the pulse
+widths at the macro's pins, and `make cycle-seq` runs them at typical.
+The first loop run at typ measured nv_restore 49.94 ns ahead of pwr_en
+at the pins, against at least 50 ns, because the buffers skew the two
+edges; the sequencer now holds nv_restore 51 periods before pwr_en (52 left
+the flow 6.5 ps short at the slow corner, 51 gives 22 ps of slack).
+
 2. Run times
 ============
 
@@ -869,6 +972,57 @@ The ten cycle runs are half of it. Their time goes into the edges of the
 a fifth could not be kept on the extracted tile (1.34). The cell benches
 with 40 seeds are the other half. Neither half fits the budget alone on
 two cores, and the budget stays open on the pending list (ci_budget).
+
+2.4 Cycle run, this issue
+-------------------------
+The phases of cycle_checker at typical on the extracted tile, with the
+deck of 1.37 (0.5 ns largest step), from a copy that stops at each
+boundary and prints ``rusage`` (one thread, 1281 s of analysis):
+
+=========================  ==========  ======  ==========  ======
+Phase                      ns          s       iterations  points
+=========================  ==========  ======  ==========  ======
+operating point, idle      0-20        16.6    317         50
+write checkerboard         20-180      188.2   8494        2103
+read                       180-340     204.2   10188       2479
+store, 16 words            340-1060    319.3   16026       4234
+write inverse              1060-1220   169.6   8660        2142
+power-off to VDD rise      1220-1570   36.7    1772        751
+VDD rise, wait, lead       1570-1770   22.1    1085        443
+restore                    1770-2970   109.5   4981        2427
+idle, read after restore   2970-3160   214.8   10616       2608
+=========================  ==========  ======  ==========  ======
+
+The runs below are each ``signoff sim signoff/nvsram.toml ... --corner
+typ --samples 0`` (cycle_checker unless named), one thread, wall time,
+with the saved time points of cycle.txt. Other workers shared the
+machine at a load of 4 to 9, which moves the seconds by a fifth or more;
+the points do not move. The first three ran before the sense amplifier
+resize and the rail decoupling of main.
+
+=====================================  =====  ======  ======  ========  =====  =====  =====================
+Run                                    s      points  errors  store_pj  hrs    lrs    state
+=====================================  =====  ======  ======  ========  =====  =====  =====================
+deck of 1.37, 0.5 ns everywhere        1299   14907   0       57.43     84.68  10.49  complete
+1 ns at the restore, free elsewhere    1263   11473   0       58.24     85.87  10.51  complete
+the same, 0.5 ns at the restore        1322   12887   0       58.24     85.87  10.51  complete
+sequencer, outputs 200 ps late         962    -       -       -         -      -      stopped at 372.7 ns
+cycle_inverse, the same                1438   12525   -       -         -      -      voided, time reversal
+sequencer, outputs 1 ns late, 1 ns     1516   13317   0       58.06     84.06  10.52  complete
+cycle_inverse at ss_cold, the same     670    -       -       -         -      -      stopped at 716.1 ns
+=====================================  =====  ======  ======  ========  =====  =====  =====================
+
+hrs and lrs are hrs_min_kohm and lrs_max_kohm; restore_errors was 0 in
+each complete run. The three complete runs gave ramp_us 0.6070, 0.6070 and 0.6070,
+ramp_total_us 0.7138, 0.7137 and 0.7138, and lrs_after_kohm 32.42, 32.36
+and 32.35. The sequencer's complete run (commit b95c550, after main's
+merge) gave restore_errors 0, ramp_us 0.6070, ramp_total_us 0.7137,
+lrs_after_kohm 22.92 (read at the restore's end, before its store; the
+earlier decks read it 15 ns later), reset_ns 11.98, set_ns 24.98,
+restore_lead_ns 49.94 and restore_ns 1200.07. At 25 minutes it is 2.5
+times the budget: its 48 accesses and two stores take about 13,000 time
+points at 4 iterations each, and no lever tried here takes more than a
+quarter off that without a looser step control.
 
 3. Crossings
 ============

@@ -216,13 +216,15 @@ def ramp_figures(schedule, time, array_supply, corner_vdd):
     return (end - start) / 1e-6, (start - rise) / 1e-6, (end - rise) / 1e-6
 
 
-def device_figures(schedule, directory):
+def read_log(schedule, directory):
     log_path = directory / text(schedule, "log", "schedule")
     try:
-        log = log_path.read_text(errors="replace")
+        return log_path.read_text(errors="replace"), log_path
     except OSError as error:
         raise MeasureError(f"cannot read log {log_path}: {error}") from None
 
+
+def device_figures(schedule, log, log_path):
     after_store = {"hrs": [], "lrs": []}
     after_restore = {"hrs": [], "lrs": []}
     for index, device in enumerate(items(schedule, "devices", "schedule")):
@@ -240,6 +242,46 @@ def device_figures(schedule, directory):
             raise MeasureError(f"schedule lists no {kind} device")
     return (min(after_store["hrs"]), max(after_store["lrs"]),
             max(after_restore["lrs"]), min(after_restore["hrs"]))
+
+
+# ----------------------------------------------------------------------------
+# sequencer edges at the macro's pins
+# ----------------------------------------------------------------------------
+def pulse_figures(schedule, log, log_path):
+    """Every pin edge that the log measured must trail its clock edge in the
+    schedule by 0 to edge_lag_ns, or the store windows and read times would
+    not be the run's. Each pulse figure is the shortest of its pulses."""
+    lag = number(schedule, "edge_lag_ns", "schedule")
+    measured = {}
+    for index, edge in enumerate(items(schedule, "edges", "schedule")):
+        where = f"schedule edge {index}"
+        name = text(edge, "meas", where)
+        planned = number(edge, "ns", where)
+        at = meas_value(log, name, log_path) / NS
+        if not 0.0 <= at - planned <= lag:
+            raise MeasureError(f"{name} at {at:.6g} ns, not within {lag:g} ns after "
+                               f"the schedule's {planned:g} ns")
+        measured[name] = at
+
+    pulses = entry(schedule, "pulses", "schedule")
+    if not isinstance(pulses, dict) or not pulses:
+        raise MeasureError("schedule: 'pulses' is not a non-empty object")
+    figures = []
+    for figure in pulses:
+        widths = []
+        for index, pair in enumerate(items(pulses, figure, "schedule pulses")):
+            where = f"schedule pulse {figure} {index}"
+            if not isinstance(pair, list) or len(pair) != 2:
+                raise MeasureError(f"{where} is not a pair [rise, fall]")
+            for name in pair:
+                if name not in measured:
+                    raise MeasureError(f"{where}: {name!r} is not an edge of the schedule")
+            width = measured[pair[1]] - measured[pair[0]]
+            if width <= 0:
+                raise MeasureError(f"{where}: {pair[1]} is not after {pair[0]}")
+            widths.append(width)
+        figures.append((figure, min(widths)))
+    return figures
 
 
 def measure(schedule_path):
@@ -266,7 +308,13 @@ def measure(schedule_path):
     drop_v = (value_at(time, supply, restore_end, "end of restore")
               - value_at(time, array_supply, restore_end, "end of restore"))
 
-    hrs_min, lrs_max, lrs_after, hrs_after_min = device_figures(schedule, directory)
+    log, log_path = read_log(schedule, directory)
+    hrs_min, lrs_max, lrs_after, hrs_after_min = device_figures(schedule, log, log_path)
+    # a bench that drives the store and restore pins itself has no sequencer edges
+    sequenced = entry(schedule, "sequencer", "schedule")
+    if not isinstance(sequenced, bool):
+        raise MeasureError("schedule: 'sequencer' is not true or false")
+    pulses = pulse_figures(schedule, log, log_path) if sequenced else []
 
     return [
         ("errors",             errors),
@@ -281,6 +329,7 @@ def measure(schedule_path):
         ("lrs_after_kohm",     lrs_after),
         ("hrs_after_min_kohm", hrs_after_min),
         ("bits_read",          bits_read),
+        *pulses,
     ]
 
 

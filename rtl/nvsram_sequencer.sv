@@ -28,7 +28,8 @@ module nvsram_sequencer (
   // --------------------------------------------------------------------------
   // timing, clk periods
   // --------------------------------------------------------------------------
-  localparam int         RESTORE_LEAD  = 50;
+  // a period over the macro's 50 ns, since the pins' buffers skew the edges
+  localparam int         RESTORE_LEAD  = 51;
   localparam int         RESTORE_HOLD  = 1200;
   localparam logic [4:0] SET_DEFAULT   = 5'd25;
   localparam logic [4:0] RESET_DEFAULT = 5'd12;

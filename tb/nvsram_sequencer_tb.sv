@@ -33,7 +33,7 @@ module nvsram_sequencer_tb;
   localparam int WORDS        = 16;
   localparam int SETUP_EDGES  = 2;
   localparam int GAP_EDGES    = 2;
-  localparam int LEAD_EDGES   = 50;
+  localparam int LEAD_EDGES   = 51;
   localparam int HOLD_EDGES   = 1200;
 
   logic [3:0] model_word;

@@ -14,6 +14,9 @@
 #           from 0 at 1100 ns to 1.17 V at 1880 ns (1.5 mV/ns)
 #   devices hrs x 0.05/0.2 and 0.1/0.06, lrs x 0.99/0.98 and 0.995/0.9
 #           (after store/after restore)
+#   pins    RESET of words 3 and 7 12.1 and 11.9 ns wide, SET 25.3 and
+#           24.7 ns, nv_restore 50.1 ns ahead of pwr_en and 999.95 ns after
+#           it; every edge 0.05 to 0.5 ns after its schedule time
 import json
 import os
 import shutil
@@ -41,6 +44,10 @@ EXPECTED = {
     "lrs_after_kohm":     19.0,
     "hrs_after_min_kohm": 82.0,
     "bits_read":          48,
+    "reset_ns":           11.9,
+    "set_ns":             24.7,
+    "restore_lead_ns":    50.1,
+    "restore_ns":         999.95,
 }
 
 
@@ -95,6 +102,18 @@ def test_known_answers(case, capsys):
         assert figures[name] == pytest.approx(value, rel=1e-5), name
 
 
+def test_bench_driven_store_has_no_pulse_figures(case, capsys):
+    def bench_driven(schedule):
+        schedule["sequencer"] = False
+        for key in ("edges", "edge_lag_ns", "pulses"):
+            del schedule[key]
+    edit_schedule(case, bench_driven)
+    figures = figures_of(case, capsys)
+    assert "set_ns" not in figures and "restore_ns" not in figures
+    for name in ("errors", "restore_errors", "store_pj", "hrs_min_kohm"):
+        assert figures[name] == pytest.approx(EXPECTED[name], rel=1e-5), name
+
+
 def test_ramp_levels_follow_corner_supply(case, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
     figures = figures_of(case, capsys)
@@ -140,6 +159,14 @@ def test_overshoot_is_not_clamped(case, capsys):
     assert figures_of(case, capsys)["hrs_min_kohm"] == pytest.approx(8.2, rel=1e-5)
 
 
+@pytest.mark.parametrize("figure", ["reset_ns", "set_ns"])
+def test_shortest_pulse_in_either_order(case, capsys, figure):
+    edit_schedule(case, lambda schedule: schedule["pulses"][figure].reverse())
+    figures = figures_of(case, capsys)
+    for name in ("reset_ns", "set_ns"):
+        assert figures[name] == pytest.approx(EXPECTED[name], rel=1e-5), name
+
+
 def test_smaller_store_alone(case, capsys):
     edit_schedule(case, lambda schedule: schedule["stores"].pop())
     assert figures_of(case, capsys)["store_pj"] == pytest.approx(48.0, rel=1e-5)
@@ -174,7 +201,8 @@ def log_text(old, new):
 
 
 SCHEDULE_KEYS = ["data", "q", "vdd", "vdda", "supply_current", "reads", "stores",
-                 "pwr_en_rise_ns", "restore_end_ns", "devices", "log"]
+                 "pwr_en_rise_ns", "restore_end_ns", "devices", "log", "sequencer",
+                 "edges", "edge_lag_ns", "pulses"]
 
 BROKEN = {
     "schedule_missing": (lambda folder: (folder / "schedule.json").unlink(),
@@ -214,6 +242,19 @@ BROKEN = {
                          "failed"),
     "meas_garbled":     (log_text("9.900000e-01", "9.9e-0q"), "not a number"),
     "meas_range":       (log_text("9.900000e-01", "3.3"), "outside 0 to 1"),
+    "edge_early":       (set_field(lambda s: s["edges"][4].update(ns=200.2)), "set_w03_rise"),
+    "edge_late":        (set_field(lambda s: s["edges"][9].update(ns=999)), "pwr_en_rise"),
+    "edge_meas_missing": (log_text("restore_fall        =  2.000250e-06\n", ""),
+                          "no meas line restore_fall"),
+    "edge_meas_garbled": (log_text("1.143000e-07", "1.14300e-0x"), "not a number"),
+    "edge_no_name":     (set_field(lambda s: s["edges"][0].pop("meas")), "no key 'meas'"),
+    "pulse_unknown":    (set_field(lambda s: s["pulses"]["set_ns"][0].__setitem__(1, "set_w09_fall")),
+                         "not an edge"),
+    "pulse_swapped":    (set_field(lambda s: s["pulses"]["reset_ns"][1].reverse()), "not after"),
+    "pulse_pair":       (set_field(lambda s: s["pulses"]["restore_ns"][0].pop()), "not a pair"),
+    "sequencer_flag":   (set_field(lambda s: s.update(sequencer="yes")), "not true or false"),
+    "pulses_empty":     (set_field(lambda s: s.update(pulses={})), "non-empty object"),
+    "pulse_list":       (set_field(lambda s: s["pulses"].update(set_ns=[])), "non-empty list"),
 }
 
 
