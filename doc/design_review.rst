@@ -108,7 +108,9 @@ The table below gives the seven faults of the first round.
        seed's smallest restoring HRS moves by a factor 2 to 4.
      - The model bench bisects rhrs per seed and predicts it from that
        seed's latch imbalance.
-     - Not built yet: model_hrs stands on the pending list.
+     - model_hrs over 40 seeds at typ (model bench, CI run): the model
+       within 8.32% of the transistors on every seed (worst seed 22:
+       11.90 kOhm predicted, 10.98 kOhm bisected), against 15%.
 
 3. Second round
 ===============
@@ -210,8 +212,13 @@ each with its fix and the test or run that covers it.
      - restore_hrs50 at five corners, 40 seeds: no fail; least margin
        43.0 mV (sf_hot) of 100, ratio at the decision at least 1.82.
        The stretch row restore_hrs30 fails one seed (15) at typ, ss_cold,
-       sf_hot and fs_hot. The smallest restoring HRS per seed is not run
-       yet; it is the model bench's figure.
+       sf_hot and fs_hot. The smallest restoring HRS per seed, bisected on
+       transistors by the model bench at typ with each cell holding the
+       data its imbalance works against, runs from 10.1 to 31.4 kOhm
+       (median 18.7) over the 40 seeds. The model predicts from it that one
+       of 256 bits fails at HRS 50 kOhm with probability 0.0037 at typ and
+       0.30 at ss_cold (records run), so the row's 40 seeds do not show the
+       array's yield; this stands open as restore_yield.
    * - D4
      - medium
      - restore_cell's margin read at VDDA 0.4 V meant nothing at ss_cold,
@@ -247,18 +254,23 @@ each with its fix and the test or run that covers it.
      - restore_cell, cell_write and sa_offset made cheaper (notes, 1.25
        to 1.28); where a cycle run's time goes was found (notes, 2.1), but
        its cut could not be kept on the extracted tile (notes, 1.34).
-     - .ci/run under /usr/bin/time: 410 core-minutes and 65.5 minutes on
-       8 cores (notes, 2.3); open as ci_budget on the pending list.
+     - .ci/run under /usr/bin/time on a fresh clone of 43cdb2b: 449
+       core-minutes and 73.3 minutes on 8 cores, of which the ten cycle
+       runs take 60% (notes, 2.5); three attempts recorded, out of reach
+       with the locked rows' runs, open as ci_budget on the pending list.
    * - D8
      - low
      - Kit paths in benches, a bench in no configuration, sa_offset
        without the column's drains, the turn-on undershoot and the
        bitline dip after sae.
      - Kit paths removed; periphery_check removed; sa_offset carries the
-       column's drains; undershoot removed by the header (notes, 1.23);
-       dip traced (notes, 1.19).
+       column's drains, and the sense amplifier's latch was doubled and its
+       pair widened for the heavier bitline (notes, 1.40); undershoot
+       removed by the header (notes, 1.23); dip traced (notes, 1.19).
      - Header bench: VDDA no lower than -1.3 mV at turn-on; read bench
-       copy: the '1' node droops 5 mV at ss_cold under the dip.
+       copy: the '1' node droops 5 mV at ss_cold under the dip; sa_offset
+       sigma 7.45 to 9.94 mV over 40 seeds at the five corners (session
+       run, notes 1.40), and the planted input-pair fault 20.6 mV at typ.
 
 5. Rules measured by the kit's deck
 ===================================
@@ -295,4 +307,6 @@ runs of this issue's state: the CI run on a fresh clone of commit 046fd80
 (``.ci/run``, five corners, 40 seeds where a row asks, tile extracted in
 the cycle and read benches), restore_cell at ss_cold over 40 seeds at
 1 ns and 0.5 ns steps, restore_hold at the five corners, and the header
-and sa_offset runs named in the design failure notes.
+and sa_offset runs named in the design failure notes. The figures of R7,
+D3, D7 and D8 come from the CI run of commit 43cdb2b (``.ci/run`` on a
+fresh clone, 2026-12-25) and the records run (``make records``).

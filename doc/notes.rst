@@ -1024,6 +1024,49 @@ times the budget: its 48 accesses and two stores take about 13,000 time
 points at 4 iterations each, and no lever tried here takes more than a
 quarter off that without a looser step control.
 
+2.5 CI run of this state, and the budget
+----------------------------------------
+``.ci/run`` on a fresh clone of commit 43cdb2b with an empty HOME, under
+``/usr/bin/time``, took 73.3 minutes of wall time and 26,917 s of user
+plus system time (449 core-minutes) on the 8 cores, while one loop run
+shared them. It ended SIGNOFF OPEN for nvsram (store_hrs alone missed,
+pending) and SIGNOFF PASS for the tile. The table gives each bench's runs
+and the time from each run folder's first to its last file, summed, which
+counts waiting for a core as well (493 minutes in all).
+
+==================  ==============================  ========  =========
+Bench               runs                            s a run   minutes
+==================  ==============================  ========  =========
+cycle_checker       5 corners                       1786      148.8
+cycle_inverse       5 corners                       1760      146.7
+restore_cell        5 x 40 seeds x 2 HRS, 5 more    11.0      74.4
+cell_write          5 x 40 seeds                    19.9      66.5
+sa_offset           5 x 40 seeds                    7.2       24.0
+fault sa_pair_size  5 x 40 seeds                    5.5       18.5
+model               40 seeds at typ                 20.7      13.8
+fault restore_tie   40 seeds at typ                 16.8      11.2
+read                5 corners                       110       9.2
+restore_hold        5 corners                       34        2.8
+seq_flow            once                            138       2.3
+snm, header, rest   420                             -         1.8
+==================  ==============================  ========  =========
+
+The ten cycle runs are 60% of the whole. Three attempts at the budget are
+recorded. A raised charge floor cut a cycle run by a fifth on the
+schematic tile and broke on the extracted one (1.32, 1.34). A largest step
+of 1 ns only around the restore and free elsewhere removed a quarter of
+the time points but only 3% of the time, since the 64 accesses' edges set
+the step (1.45, section 2.4), and the co-simulation cannot use it.
+restore_cell now ends after the first restore at HRS 30 kOhm (6 s against
+13 s a run), and cell_write's schedule was shortened, which saved nothing
+because its edges set its cost too. Each cycle run costs about 13,000 to
+15,000 time points at 4 Newton iterations of the 13,000-equation macro,
+so ten of them need 250 to 300 core-minutes before any other bench, above
+the budget of 240 by themselves. The budget is out of reach with the
+locked rows' runs unless a device evaluation gets cheaper or the step
+control looser than the latch decisions allow; it stays on the pending
+list as ci_budget with its best figure.
+
 3. Crossings
 ============
 

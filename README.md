@@ -14,6 +14,9 @@ Rnv8T Nonvolatile SRAM" (Asian Test Symposium 2013), sections II.B and IV.
 ## Block diagram
 
 ```
+ store_req restore_req ── nvsram_sequencer (rtl/, 1 GHz) ── a0..a3, nv_store nv_set nv_reset
+                          (beside the macro)                 nv_restore pwr_en
+
  VDD ─┬───────────────────────────────────────────── periphery supply (cut in ship mode)
       └── header (800 um PMOS, follows an RC ramp) ──── VDDA, array supply
                                                        │
@@ -44,6 +47,8 @@ Rnv8T Nonvolatile SRAM" (Asian Test Symposium 2013), sections II.B and IV.
 | control | cells/control.spice | self-timed read and write, replica delay for sae, mode gating |
 | nvsram | cells/nvsram.spice | the top, generated |
 | rnvm | devices/rnvm.va, devices/rnvm.spice | memristor bench model, compiled by OpenVAF |
+| nvsram_sequencer | rtl/nvsram_sequencer.sv, tb/, flow/ | store and restore sequencer at 1 GHz, asynchronous reset; testbench, reset test, OpenROAD flow |
+| model | nvsram/model.py, nvsram/model_bench.py | error model of restore and read, and its bench against the transistors |
 
 ## Results
 
@@ -53,66 +58,81 @@ schematic. The runs named in the table are these, all of 2026-12-25 at the five 
 (typ 1.2 V 25 C; ss_cold 1.08 V -40 C; ff_hot 1.32 V 125 C; sf_hot and fs_hot 1.08 V
 125 C), with 40 mismatch seeds where a row asks for them:
 
-- "CI run": `.ci/run` on a fresh clone of commit 046fd80 (65.5 minutes, 410 core-minutes
-  on 8 cores);
-- "cycle run": `signoff sim signoff/nvsram.toml cycle_checker cycle_inverse --corner
-  typ,ss_cold,ff_hot,sf_hot,fs_hot --samples 0` on the cycle decks as committed, which
-  changed after the CI run (design failure notes, 1.37);
-- "hold run": `signoff sim signoff/nvsram.toml restore_hold` at the five corners.
+- "CI run": `.ci/run` on a fresh clone of commit 43cdb2b with an empty HOME (73.3
+  minutes and 449 core-minutes on 8 cores);
+- "loop run": `make cycle-seq`, the power cycle at typ with the sequencer's RTL in the loop
+  through d_cosim;
+- "records run": `make records`, the error model with its parameters from model-bench and
+  sa_offset runs at the five corners.
 
-The worst column is the worst value over every corner and seed.
+The worst column is the worst value over every corner and seed. The datasheet,
+doc/datasheet.rst, gives every figure by corner.
 
 | row | figure | limit | typ | worst | run | source | state |
 |---|---|---|---|---|---|---|---|
-| function_typical | cycle_checker.errors | 0 bits | 0 | - | cycle run | extracted tile | met |
-| function | cycle_checker.errors | 0 bits | 0 | 0 | cycle run | extracted tile | met |
-| restore_checker | cycle_checker.restore_errors | 0 bits | 0 | 0 | cycle run | extracted tile | met |
-| restore_inverse | cycle_inverse.restore_errors | 0 bits | 0 | 0 | cycle run | extracted tile | met |
-| read_access | read.access_ns | at most 5 ns | 0.59 | 0.95 (ss_cold) | CI run | extracted tile | met |
-| read_access_fast (stretch) | read.access_ns | at most 3.5 ns | 0.59 | 0.95 (ss_cold) | CI run | extracted tile | met |
+| function_typical | cycle_checker.errors | 0 bits | 0 | - | CI run | extracted tile | met |
+| function | cycle_checker.errors | 0 bits | 0 | 0 | CI run | extracted tile | met |
+| restore_checker | cycle_checker.restore_errors | 0 bits | 0 | 0 | CI run | extracted tile | met |
+| restore_inverse | cycle_inverse.restore_errors | 0 bits | 0 | 0 | CI run | extracted tile | met |
+| read_access | read.access_ns | at most 5 ns | 0.622 | 1.006 (ss_cold) | CI run | extracted tile | met |
+| read_access_fast (stretch) | read.access_ns | at most 3.5 ns | 0.622 | 1.006 (ss_cold) | CI run | extracted tile | met |
 | restore_hrs50 | restore_cell.fails, HRS 50 kOhm | 0 | 0 | 0 | CI run | schematic | met |
 | read_snm | snm.snm_mv, least of 40 seeds | at least 60 mV | 211.4 | 140.4 (ff_hot) | CI run | schematic | met |
-| sa_offset | sa_offset.offset_mv, sigma of 40 seeds | at most 12 mV | 11.55 | 13.81 (ff_hot) | CI run | schematic | pending |
-| store_energy | cycle_checker.store_pj, one word | at most 180 pJ | 57.4 | - | cycle run | extracted tile | met |
-| supply_ramp | cycle_checker.ramp_us, 5% to 95% | 0.5 to 1.0 us | 0.607 | 0.564 (ff_hot), 0.700 (ss_cold) | cycle run | extracted tile | met |
+| sa_offset | sa_offset.offset_mv, sigma of 40 seeds | at most 12 mV | 7.88 | 9.94 (ff_hot) | CI run | schematic | met |
+| store_energy | cycle_checker.store_pj, one word | at most 180 pJ | 57.7 | - | CI run | extracted tile | met |
+| supply_ramp | cycle_checker.ramp_us, 5% to 95% | 0.5 to 1.0 us | 0.607 | 0.564 (ff_hot), 0.700 (ss_cold) | CI run | extracted tile | met |
 | restore_hrs30 (stretch) | restore_cell.fails, HRS 30 kOhm | 0 | 1 | 1 (seed 15; 0 at ff_hot) | CI run | schematic | missed (stretch) |
+| model_hrs | model.hrs_error_pct, 40 seeds | at most 15% | 8.32 | - | CI run | model against schematic | met |
+| sequencer_bench | seq_bench.failures | 0 | 0 | - | CI run | RTL | met |
+| sequencer_reset | seq_reset.unknown_outputs | 0 | 0 | - | CI run | RTL | met |
+| sequencer_slack | seq_flow.worst_slack_ns, 1 GHz | at least 0 ns | 0.022 | - | CI run | routed netlist | met |
+| sequencer_routed | seq_flow.violations | 0 | 0 | - | CI run | routed layout | met |
 | tile_function | tile_cycle.errors | 0 bits | 0 | 0 | CI run | extracted tile | met |
-| model_hrs, sequencer rows | | | - | - | not built | - | pending |
 
 The project's own rows:
 
 | row | figure | limit | typ | worst | run | source | state |
 |---|---|---|---|---|---|---|---|
-| supply_ramp_total | cycle_checker.ramp_total_us | at most 1.2 us | 0.714 | 0.860 (ss_cold) | cycle run | extracted tile | met |
-| store_hrs | cycle_checker.hrs_min_kohm | at least 90 kOhm | 84.7 | 75.9 (ss_cold) | cycle run | extracted tile | pending, out of reach |
-| store_lrs | cycle_inverse.lrs_max_kohm | at most 11 kOhm | 10.43 | 10.50 (fs_hot) | cycle run | extracted tile | met |
+| supply_ramp_total | cycle_checker.ramp_total_us | at most 1.2 us | 0.714 | 0.860 (ss_cold) | CI run | extracted tile | met |
+| store_hrs | cycle_checker.hrs_min_kohm | at least 90 kOhm | 84.7 | 76.9 (ss_cold) | CI run | extracted tile | pending, out of reach |
+| store_lrs | cycle_inverse.lrs_max_kohm | at most 11 kOhm | 10.49 | 10.49 (fs_hot) | CI run | extracted tile | met |
 | restore_after_store | restore_cell.fails_after_store | 0 | 0 | 0 | CI run | schematic | met |
 | restore_ramp | restore_cell.ramp_us | 0.5 to 1.0 us | 0.661 | 0.588 (ff_hot), 0.785 (ss_cold) | CI run | schematic | met |
 | restore_ramp_total | restore_cell.ramp_total_us | at most 1.2 us | 0.782 | 0.965 (ss_cold) | CI run | schematic | met |
-| hold_drift | restore_hold.hrs_drift_abs_pct | at most 1% | 0.13 | 0.20 (ss_cold) | hold run | schematic | met |
+| hold_drift | restore_hold.hrs_drift_abs_pct | at most 1% | 0.13 | 0.20 (ss_cold) | CI run | schematic | met |
 | header_ramp | header.ramp_us, HRS 50 kOhm | 0.5 to 1.0 us | 0.665 | 0.589 (ff_hot), 0.791 (ss_cold) | CI run | schematic | met |
 | header_ramp_light | header.ramp_us, HRS 85 kOhm | 0.5 to 1.0 us | 0.632 | 0.570 (ff_hot) | CI run | schematic | met |
 | header_ramp_total | header.ramp_total_us | at most 1.2 us | 0.786 | 0.972 (ss_cold) | CI run | schematic | met |
 | header_stability | header_loop.phase_margin_deg | at least 45 deg | 86.4 | 85.1 (ss_cold) | CI run | schematic | met |
-| write_mismatch | cell_write.write_fails | 0 | 0 | 0 in 198 of 200 runs | CI run | schematic | pending (2 runs void) |
-| reset_hold | cell_write.store_upsets | 0 | 0 | 0 in 198 of 200 runs | CI run | schematic | pending (2 runs void) |
-| store_interlock | cell_write.float_ns | 0 ns | 0 | 0 in 198 of 200 runs | CI run | schematic | pending (2 runs void) |
+| write_mismatch | cell_write.write_fails | 0 | 0 | 0 | CI run | schematic | met |
+| reset_hold | cell_write.store_upsets | 0 | 0 | 0 | CI run | schematic | met |
+| store_interlock | cell_write.float_ns | 0 ns | 0 | 0 | CI run | schematic | met |
+
+With the sequencer in the loop (loop run, typ, extracted tile) the power cycle reads every
+bit back (0 errors, 0 restore errors) and the pulses at the macro's pins measure 11.98 ns
+(RESET), 24.98 ns (SET), 50.94 ns from nv_restore to pwr_en and 1200.06 ns from pwr_en to
+nv_restore's fall. That run took 25 minutes of one thread, and the co-simulated benches
+have run at typ only (signoff/pending, sequencer_loop).
+
+The error model (records run, doc/model_records.txt) predicts that one of the 256 bits
+fails to restore at HRS 50 kOhm with probability 0.0037 at typ and 0.30 at ss_cold, when
+each cell holds the data its own imbalance works against; a chance of 1e-6 needs HRS 64
+kOhm at typ and 84 kOhm at ss_cold. The 40-seed row restore_hrs50 does not show this, and
+it stands open as restore_yield. A read needs a split of 50 to 60 mV at sae for an error
+rate of 1e-9 (model), against at least 298 mV in the read bench.
 
 The drawn tile passes DRC and LVS; it measures 10.50 x 16.44 um (178.3 um2 as signoff
-measures it, cell 9.86 um2) with 84.6 fF of extracted wiring. At typical, read access moved
-from 0.597 ns with the schematic tile and its estimated loads to 0.591 ns on the extracted
-tile. The crossings (`make crossings`: ss 1.08 V 125 C, sf 1.08 V -40 C, ff 1.08 V 125 C,
-ss -40 C with best-case passives, ff 1.32 V 125 C with worst-case passives) meet every one
-of their twelve rows (design failure notes, section 3).
+measures it, cell 9.86 um2). The crossings (`make crossings`) meet every one of their
+twelve rows (design failure notes, section 3).
 
-The restore at ss_cold, from the cycle run (schematic cells, extracted tile), with the
+The restore at ss_cold, from the CI run (schematic cells, extracted tile), with the
 typical one beside it in doc/restore_typ.png:
 
 ![Restore at ss_cold](doc/restore_ss_cold.png)
 
-The whole list of open items, with reasons, is signoff/pending. The design review and
-its latest figures are in doc/design_review.rst; design failures and run times in
-doc/notes.rst.
+The whole list of open items, with reasons, is signoff/pending. The datasheet is
+doc/datasheet.rst; the design review and its latest figures are in doc/design_review.rst;
+design failures and run times in doc/notes.rst.
 
 ## Commands
 
@@ -130,10 +150,17 @@ open items signoff/pending:
 CI runs `.ci/run`, which installs what the project uses, builds from source and calls
 `make test`.
 
+Three longer runs stay outside CI: `make cycle-seq` (the same power cycle at typical with
+its store, power-off and restore driven by the sequencer's RTL through d_cosim, about 25
+minutes), `make records` (the error model's restore and read records, doc/model_records.txt
+and its two plots) and `make crossings` (each block's shortest bench at the corner
+crossings).
+
 ## Tools
 
 The project needs ngspice (45), OpenVAF, KLayout's Python module under `$PYTHON_EXE`,
-`patch`, Python 3 with the packages of requirements.txt (numpy, scipy, matplotlib,
+`patch`, Icarus Verilog (`iverilog`, `vvp`), Verilator, Yosys, OpenROAD with the stock flow
+in `$FLOW_HOME`, Python 3 with the packages of requirements.txt (numpy, scipy, matplotlib,
 pytest), and `signoff`, the sign-off command of this machine. Both commands above install
 the Python packages and check every tool first, and stop at once with the missing one's
 name. signoff judges every row of the specification from the benches' figures. Its last
@@ -143,7 +170,10 @@ signoff/pending, with its reason and best figure.
 ## Folders
 
 cells/ (one block a file), devices/ (memristor model), layout/ (tile script), benches/
-(ngspice decks), nvsram/ (Python measurements: bit errors, store energy, read SNM, restore
-plot), signoff/ (configurations, locked limits, pending list), crossings/ (the block
-benches at the corner crossings, run by `make crossings`, outside CI), tests/ (pytest,
-cases and planted faults), doc/ (design review, design failure notes, plots).
+(ngspice decks, and the sequencer's d_cosim wrapper), rtl/ (the store and restore
+sequencer), tb/ (its testbench and reset test), flow/ (its OpenROAD flow script), nvsram/
+(Python: measurements, the error model and its bench, records, plots), signoff/
+(configurations, locked limits, pending list), crossings/ (the block benches at the corner
+crossings, `make crossings`), loop/ (the power cycle with the sequencer in the loop, `make
+cycle-seq`), tests/ (pytest, cases and planted faults), doc/ (datasheet, design review,
+design failure notes, plots). The last two configurations run outside CI.
