@@ -26,7 +26,8 @@ RESET and RESTORE ties), 16 write drivers, 16 StrongARM sense amplifiers
 with output latches, the header and a self-timed control block. The store
 and restore sequencer is delivered as synthesisable SystemVerilog beside
 it (section 4). The memristor is a charge-driven bench model (Ron 10 kOhm,
-Roff 100 kOhm); the circuits use the kit's sg13_lv MOS, rppd and MIM only.
+Roff 100 kOhm). The circuits use the PDK's sg13_lv MOS, rppd and MIM, and its
+standard cells in the control block and the row decoder.
 
 The block diagram below shows the macro and the sequencer.
 
