@@ -348,10 +348,10 @@ every corner (model, records run).
 The 4 x 4 cell tile is drawn by layout/rnv8t_tile.py. A cell measures
 2.40 x 4.11 um (9.86 um2) and the tile 10.50 x 16.44 um (172.6 um2 drawn,
 178.3 um2 as the sign-off measures it). Cells are mirrored to share
-contacts and rails; the cross-coupled pairs are drawn in one orientation;
-every cell row has a substrate and an NWell tie; bitlines run vertically
-and wordlines, switch wordlines and supplies horizontally; each memristor
-node is a metal pin. The tile passes the PDK's DRC deck with no error and
+contacts and rails, and the cross-coupled pairs are drawn in one
+orientation for matching. Every cell row has a substrate and an NWell tie.
+Bitlines run vertically, and wordlines, switch wordlines and supplies
+horizontally. Each memristor node is brought out as a metal pin. The tile passes the PDK's DRC deck with no error and
 matches its schematic in LVS (CI run, signoff/tile.toml).
 
 .. image:: tile_layout.png
@@ -360,9 +360,13 @@ matches its schematic in LVS (CI run, signoff/tile.toml).
 8. Limitations
 ==============
 
-The open items are listed in signoff/pending. In short: the stored HRS
-misses 90 kOhm at four corners (section 5.2); the model predicts a
-restore yield at degraded HRS well below that of the 40-seed row
-(section 6.2); the tile is larger than the 150 um2 planned; the
-co-simulated power cycle has run at typ only and is not in CI; and CI
-costs more than its 240 core-minute budget.
+The open items are listed in signoff/pending, each with its reason and
+best figure. They are:
+
+- the stored HRS misses 90 kOhm at four corners (section 5.2);
+- the model predicts a restore yield at degraded HRS well below what the
+  40-seed row shows (section 6.2);
+- the tile is larger than the 150 um2 planned;
+- the power cycle with the sequencer in the loop has run at typ only and
+  is not part of CI;
+- CI costs more than its budget of 240 core-minutes.
