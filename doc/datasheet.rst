@@ -173,8 +173,9 @@ The runs, all of 2026-12-25, are:
 - CI run: ``.ci/run`` on a fresh clone of commit 43cdb2b with an empty
   HOME, every row of signoff/nvsram.toml and signoff/tile.toml at its
   corners and seeds;
-- loop run: ``make cycle-seq``, cycle_seq_checker at typ with the
-  sequencer in the loop through d_cosim;
+- loop runs: ``signoff sim loop/loop.toml``, cycle_seq_checker at typ
+  and ss_cold and cycle_seq_inverse at typ, with the sequencer in the
+  loop through d_cosim;
 - records run: ``make records``.
 
 5.1 Read and write
@@ -279,12 +280,22 @@ worst setup or hold slack (ns)    0.022  at least 0
 routing and antenna violations    0      0
 ================================  =====  ==========
 
-In the loop run the pulses at the macro's pins, after the sequencer's
-outputs pass the PDK's buffers, measured 11.98 ns (RESET),
-24.98 ns (SET), 50.94 ns from nv_restore to pwr_en and 1200.06 ns
-from pwr_en to the fall of nv_restore. The whole power cycle read every
-bit back (0 errors, 0 restore errors) with store energy
-58.1 pJ a word and a ramp of 0.607 us.
+In the loop runs the pulses at the macro's pins, after the sequencer's
+outputs pass the PDK's buffers, measured as below (extracted).
+
+===================================  =======  =======  ===========
+Figure                               typ      ss_cold  limit
+===================================  =======  =======  ===========
+RESET pulse (ns)                     11.98    11.99    12
+SET pulse (ns)                       24.98    24.99    25
+nv_restore rise to pwr_en rise (ns)  50.94    50.93    at least 50
+pwr_en rise to nv_restore fall (ns)  1200.06  1200.07  1200
+bit errors, checkerboard             0        0        0
+===================================  =======  =======  ===========
+
+The inverse checkerboard with the sequencer read every bit back at typ as
+well. The co-simulated power cycle has not been run at the hot corners,
+and its inverse pattern stopped on a time-step failure at ss_cold.
 
 6. Error model
 ==============

@@ -816,6 +816,19 @@ at the pins, against at least 50 ns, because the buffers skew the two
 edges; the sequencer now holds nv_restore 51 periods before pwr_en (52 left
 the flow 6.5 ps short at the slow corner, 51 gives 22 ps of slack).
 
+1.52 Loop runs at typ and ss_cold
+---------------------------------
+With the sequencer holding nv_restore 51 periods ahead, three loop runs
+were made (``signoff sim loop/loop.toml ...``, one thread each, extracted
+tile, 2026-12-25). cycle_seq_checker at typ and at ss_cold and
+cycle_seq_inverse at typ read every bit back (0 errors, 0 restore
+errors). At the macro's pins RESET measured 11.98 and 11.99 ns, SET 24.98
+and 24.99 ns, nv_restore to pwr_en 50.94 and 50.93 ns and pwr_en to
+nv_restore's fall 1200.06 and 1200.07 ns (typ and ss_cold). Store energy
+was 58.1 and 41.8 pJ a word, the least HRS after the store 84.1 and
+77.2 kOhm, and the ramp 0.607 and 0.700 us. Each run took 24 to 27
+minutes of one thread. cycle_seq_inverse at ss_cold (1.50) was not rerun.
+
 2. Run times
 ============
 

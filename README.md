@@ -60,8 +60,9 @@ schematic. The runs named in the table are these, all of 2026-12-25 at the five 
 
 - "CI run": `.ci/run` on a fresh clone of commit 43cdb2b with an empty HOME (73.3
   minutes and 449 core-minutes on 8 cores);
-- "loop run": `make cycle-seq`, the power cycle at typ with the sequencer's RTL in the loop
-  through d_cosim;
+- "loop runs": `signoff sim loop/loop.toml` (`make cycle-seq` at typ), the power cycle with
+  the sequencer's RTL in the loop through d_cosim, cycle_seq_checker at typ and ss_cold and
+  cycle_seq_inverse at typ;
 - "records run": `make records`, the error model with its parameters from model-bench and
   sa_offset runs at the five corners.
 
@@ -108,11 +109,13 @@ The project's own rows:
 | reset_hold | cell_write.store_upsets | 0 | 0 | 0 | CI run | schematic | met |
 | store_interlock | cell_write.float_ns | 0 ns | 0 | 0 | CI run | schematic | met |
 
-With the sequencer in the loop (loop run, typ, extracted tile) the power cycle reads every
-bit back (0 errors, 0 restore errors) and the pulses at the macro's pins measure 11.98 ns
-(RESET), 24.98 ns (SET), 50.94 ns from nv_restore to pwr_en and 1200.06 ns from pwr_en to
-nv_restore's fall. That run took 25 minutes of one thread, and the co-simulated benches
-have run at typ only (signoff/pending, sequencer_loop).
+With the sequencer in the loop (loop runs, extracted tile) the power cycle reads every bit
+back (0 errors, 0 restore errors) in cycle_seq_checker at typ and ss_cold and in
+cycle_seq_inverse at typ, and the pulses at the macro's pins measure 11.98 ns (RESET),
+24.98 ns (SET), 50.94 ns from nv_restore to pwr_en and 1200.06 ns from pwr_en to
+nv_restore's fall at typ. Each run took 24 to 27 minutes of one thread; cycle_seq_inverse
+stopped at ss_cold and the hot corners have not been run (signoff/pending,
+sequencer_loop).
 
 The error model (records run, doc/model_records.txt) predicts that one of the 256 bits
 fails to restore at HRS 50 kOhm with probability 0.0037 at typ and 0.30 at ss_cold, when
