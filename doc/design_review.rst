@@ -100,7 +100,8 @@ The table below gives the seven faults of the first round.
        reads and writes; the planted fault aims at sa_offset.
      - One cycle_checker run at typical on one thread, and the whole CI
        run, timed (design failure notes, section 2). Latest: a cycle run
-       about 20 minutes on one thread alone and 29 minutes under CI's load;
+       about 21 minutes on one thread (notes, 1.45) and 29 minutes under
+       CI's load;
        CI on a fresh clone of 43cdb2b 73.3 minutes and 449 core-minutes on
        8 cores, against 240 (D7, out of reach, open).
    * - R7
