@@ -1,6 +1,9 @@
 # ============================================================================
 # __init__.py : shared readers for the measurement scripts
 # ============================================================================
+import os
+import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -72,3 +75,42 @@ def is_number(text):
     except ValueError:
         return False
     return True
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"environment variable {name} is not set")
+    return value
+
+
+def meas_value(log, name, path):
+    """Value of meas `name` in an ngspice log; a failed or absent meas is an error."""
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
+    failed = re.compile(rf"\b{re.escape(name)}\b.*\bfailed\b", re.IGNORECASE)
+    if failed.search(log):
+        raise MeasureError(f"meas {name} failed in {path}")
+    values = {match.group(1) for match in pattern.finditer(log)}
+    if not values:
+        raise MeasureError(f"{path} has no meas line {name}")
+    if len(values) > 1:
+        raise MeasureError(f"{path} gives meas {name} more than one value")
+    value = values.pop()
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasureError(f"meas {name} in {path} reads {value!r}, "
+                           "not a number") from None
+
+
+def report(program, compute):
+    """Print the figures that compute() returns as 'name = value', or its
+    error; the exit status tells signoff which it was."""
+    try:
+        figures = compute()
+    except MeasureError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -3,7 +3,6 @@
 # ============================================================================
 import argparse
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -12,31 +11,18 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from nvsram import MeasureError, read_table  # noqa: E402
+from nvsram import MeasureError, meas_value, read_table  # noqa: E402
 
 CORNERS = ["typ", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 
 
 def printed_figure(log, name):
-    """The value a run printed as 'name = number'; the last one counts."""
     log = Path(log)
     try:
-        text = log.read_text()
-    except (OSError, UnicodeDecodeError) as error:
+        text = log.read_text(errors="replace")
+    except OSError as error:
         raise MeasureError(f"cannot read {log}: {error}") from None
-    value = None
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) == name:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise MeasureError(f"{log}: {name} is not a number "
-                                   f"({match.group(2)!r})") from None
-    if value is None:
-        raise MeasureError(f"{log} prints no {name}")
-    return value
+    return meas_value(text, name, log)
 
 
 def corner_folder(root, bench, corner):

@@ -2,14 +2,12 @@
 # cycle.py : figures of a whole power-cycle run
 # ============================================================================
 import json
-import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from nvsram import MeasureError, read_table
+from nvsram import MeasureError, environment, meas_value, read_table, report
 
 # bit levels, as fractions of v(vdd)
 HIGH_LEVEL = 0.7
@@ -55,13 +53,6 @@ def items(mapping, key, where):
     value = entry(mapping, key, where)
     if not isinstance(value, list) or not value:
         raise MeasureError(f"{where}: {key!r} is not a non-empty list")
-    return value
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"environment variable {name} is not set")
     return value
 
 
@@ -118,25 +109,6 @@ def rising_crossing(time, values, level, after, what):
 # ----------------------------------------------------------------------------
 # memristor states from the log
 # ----------------------------------------------------------------------------
-def meas_value(log, name, path):
-    """Value of meas `name` in an ngspice log; a failed or absent meas is an error."""
-    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
-    failed = re.compile(rf"\b{re.escape(name)}\b.*\bfailed\b", re.IGNORECASE)
-    if failed.search(log):
-        raise MeasureError(f"meas {name} failed in {path}")
-    values = {match.group(1) for match in pattern.finditer(log)}
-    if not values:
-        raise MeasureError(f"{path} has no meas line {name}")
-    if len(values) > 1:
-        raise MeasureError(f"{path} gives meas {name} more than one value")
-    value = values.pop()
-    try:
-        return float(value)
-    except ValueError:
-        raise MeasureError(f"meas {name} in {path} reads {value!r}, "
-                           "not a number") from None
-
-
 def resistance_kohm(state, name):
     # As in the model, a small overshoot of the state past a bound is not
     # clamped; a state far outside 0 to 1 means a broken run.
@@ -338,15 +310,7 @@ def main(argv=None):
     if len(argv) != 1:
         print("usage: python3 -m nvsram.cycle SCHEDULE_JSON", file=sys.stderr)
         return 2
-    try:
-        figures = measure(argv[0])
-    except MeasureError as error:
-        print(f"nvsram.cycle: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("nvsram.cycle", lambda: measure(argv[0]))
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 # model_bench.py : smallest restoring HRS, model against transistors
 # ============================================================================
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nvsram import MeasureError, read_table
+from nvsram import MeasureError, environment, read_table, report
 from nvsram import model
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -342,13 +341,6 @@ def imbalance_mv(restore, vdda):
 # ----------------------------------------------------------------------------
 # main
 # ----------------------------------------------------------------------------
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"environment variable {name} is not set")
-    return value
-
-
 def measure(largest_step):
     directory = Path(environment("SIGNOFF_DIR"))
     header = Path(environment("SIGNOFF_HEADER"))
@@ -395,14 +387,7 @@ def main(argv=None):
     parser.add_argument("--largest-step", type=float, default=1e-9,
                         help="largest transient step through the restore, s")
     arguments = parser.parse_args(argv)
-    try:
-        figures = measure(arguments.largest_step)
-    except MeasureError as error:
-        print(f"nvsram.model_bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("nvsram.model_bench", lambda: measure(arguments.largest_step))
 
 
 if __name__ == "__main__":

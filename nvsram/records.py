@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nvsram import MeasureError
+from nvsram import MeasureError, meas_value
 from nvsram import model
 
 CORNERS = ["typ", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
@@ -71,14 +71,7 @@ def offsets(folder):
             text = log.read_text()
         except OSError as error:
             raise MeasureError(f"cannot read {log}: {error}") from None
-        values = [value for name, value in FIGURE.findall(text) if name == "offset_mv"]
-        if len(values) != 1:
-            raise MeasureError(f"{log} has {len(values)} offset_mv lines, not 1")
-        try:
-            offset = float(values[0]) * 1e-3
-        except ValueError:
-            raise MeasureError(f"{log}: offset_mv is not a number") from None
-        found.setdefault(match.group(1), []).append(offset)
+        found.setdefault(match.group(1), []).append(meas_value(text, "offset_mv", log) * 1e-3)
     if not found:
         raise MeasureError(f"{base} holds no sample runs")
     return {corner: np.array(values) for corner, values in found.items()}

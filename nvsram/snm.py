@@ -6,13 +6,12 @@
 # degrees, so that the diagonal of the largest square in a lobe runs along
 # one axis. The side is the largest distance between the curves along that
 # axis, divided by sqrt(2).
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from nvsram import MeasureError, read_table
+from nvsram import MeasureError, environment, read_table, report
 
 ROOT2 = np.sqrt(2.0)
 
@@ -89,18 +88,7 @@ def measure(directory):
 
 
 def main():
-    try:
-        directory = os.environ.get("SIGNOFF_DIR")
-        if not directory:
-            raise MeasureError("environment variable SIGNOFF_DIR is not set")
-        figures = measure(Path(directory))
-    except MeasureError as error:
-        print(f"nvsram.snm: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("nvsram.snm", lambda: measure(Path(environment("SIGNOFF_DIR"))))
 
 
 if __name__ == "__main__":

@@ -28,23 +28,37 @@ def write_log(folder, text):
 
 
 # printed figures
-def test_printed_figure_last_value_counts(tmp_path):
+def test_printed_figure_known_answer(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("access_ns           =  9.00000e-01\nother = 3\naccess_ns = 6.22081e-01\n")
+    log.write_text("other = 3\naccess_ns           =  6.22081e-01\n")
     assert curves.printed_figure(log, "access_ns") == pytest.approx(0.622081)
+
+
+def test_printed_figure_two_values_fail(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("access_ns = 9.0e-01\naccess_ns = 6.22081e-01\n")
+    with pytest.raises(MeasureError, match="more than one value"):
+        curves.printed_figure(log, "access_ns")
 
 
 def test_printed_figure_missing_fails(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("access = 0.6\n")
-    with pytest.raises(MeasureError, match="no access_ns"):
+    with pytest.raises(MeasureError, match="no meas line access_ns"):
         curves.printed_figure(log, "access_ns")
 
 
 def test_printed_figure_garbled_fails(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("access_ns = failed\n")
+    log.write_text("access_ns = 0.6x\n")
     with pytest.raises(MeasureError, match="not a number"):
+        curves.printed_figure(log, "access_ns")
+
+
+def test_printed_figure_failed_meas_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("access_ns = failed\n")
+    with pytest.raises(MeasureError, match="failed"):
         curves.printed_figure(log, "access_ns")
 
 

@@ -367,7 +367,7 @@ def test_records_offsets_by_corner(tmp_path):
 def test_records_refuse_a_run_without_offset(tmp_path):
     write_offset(tmp_path, "typ", 1, "offset_mv = 4.0\n")
     write_offset(tmp_path, "typ", 2, "error: q did not flip within +-100 mV, no offset\n")
-    with pytest.raises(MeasureError, match="0 offset_mv"):
+    with pytest.raises(MeasureError, match="no meas line offset_mv"):
         records.offsets(tmp_path)
 
 
