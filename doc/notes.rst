@@ -652,7 +652,9 @@ latch 8.51 mV, so the latch sets the offset. The latch is now 8.0/0.4 um
 (NMOS) and 4.0/0.4 um (PMOS) and the pair 12.0/0.5 um; with the full
 column, 40 seeds at every corner give 7.88 (typ), 7.45 (ss_cold), 9.94
 (ff_hot), 7.85 (sf_hot) and 8.27 mV (fs_hot), and the planted input-pair
-fault gives 20.6 mV at typ (signoff sim, schematic, 2026-12-25).
+fault gives 20.6 mV at typ (signoff sim, schematic, 2026-12-25). With the
+largest step halved to 10 ps the 40 seeds at ff_hot give 9.97 mV against
+9.94 mV, and no seed's sign of decision moved the row.
 
 1.41 Timestep failures on the supply node, and cell_write's last two runs
 -------------------------------------------------------------------------
@@ -671,7 +673,8 @@ pwr_en high from the start (the bench's writes now begin at 50 ns instead
 of 400 ns) source stepping finds it. The 200 runs at the five corners
 then all give values, with no failed write, no upset in store and no
 switch open on a floating bitline (signoff sim, 40 seeds, schematic,
-2026-12-25, 49.7 core-minutes).
+2026-12-25, 49.7 core-minutes). The 40 typ seeds with the largest step
+halved to 0.5 ns give no failed write and no upset either.
 1.42 Model bench: the smallest restoring HRS pinned at RON
 ----------------------------------------------------------
 The first model bench bisected log(HRS) from 10 to 100 kOhm with the cell
