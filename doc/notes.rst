@@ -654,7 +654,7 @@ column, 40 seeds at every corner give 7.88 (typ), 7.45 (ss_cold), 9.94
 (ff_hot), 7.85 (sf_hot) and 8.27 mV (fs_hot), and the planted input-pair
 fault gives 20.6 mV at typ (signoff sim, schematic, 2026-12-25). With the
 largest step halved to 10 ps the 40 seeds at ff_hot give 9.97 mV against
-9.94 mV, and no seed's sign of decision moved the row.
+9.94 mV, so the row's verdict does not move.
 
 1.41 Timestep failures on the supply node, and cell_write's last two runs
 -------------------------------------------------------------------------
