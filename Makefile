@@ -10,7 +10,7 @@ CYCLE_OUT := build/cycle
 CYCLE_RUN := $(CYCLE_OUT)/spec/cycle_checker/typ
 CELL := xdut.xarray.xt0_0
 
-.PHONY: all tools netlists layout layout-png cosim cycle cycle-seq crossings records test pytest \
+.PHONY: all tools netlists layout layout-png cosim cycle crossings records test pytest \
         signoff clean rtl seq-bench seq-reset seq-flow
 
 all: tools build/rnvm.osdi layout rtl cosim
@@ -50,23 +50,18 @@ netlists:
 	$(PYTHON) cells/make_array.py
 	$(PYTHON) benches/make_cycle.py
 
-# whole power cycle at typical, and the restore plot from that run: word 0
-# holds 0xAAAA, so bit 1 restores a '1' and bit 0 a '0'; pwr_en rises at
-# 1770 ns and the restore ends at 2970 ns
+# whole power cycle at typical, with the sequencer's RTL in the loop through
+# d_cosim, and the restore plot from that run: word 0 holds 0xAAAA, so bit 1
+# restores a '1' and bit 0 a '0'; nv_restore rises at 1564.6 ns and pwr_en at
+# 1615.6 ns, and the restore ends at 2815.6 ns
 cycle: all
 	$(SIGNOFF) sim signoff/nvsram.toml cycle_checker --corner typ --samples 0 \
 		--out $(CYCLE_OUT)
 	$(PYTHON) -m nvsram.plot_restore $(CYCLE_RUN)/restore.txt doc/restore_typ.png \
-		--run "cycle_checker, typ, schematic cells, extracted tile" --from-ns 1730 --to-ns 2980 \
+		--run "cycle_checker, typ, schematic cells, extracted tile" --from-ns 1555 --to-ns 2826 \
 		--vdda "v(xdut.vdda)" \
 		--q1 "v($(CELL).xc0_1_q)" --qb1 "v($(CELL).xc0_1_qb)" \
 		--q0 "v($(CELL).xc0_0_q)" --qb0 "v($(CELL).xc0_0_qb)" --bitline "v(xdut.bl0)"
-
-# the same power cycle with the sequencer's RTL in the loop (d_cosim), at
-# typical, outside CI
-cycle-seq: all
-	$(SIGNOFF) sim loop/loop.toml cycle_seq_checker --corner typ --samples 0 \
-		--out build/cycle-seq
 
 # each block's shortest bench once at the crossings, outside CI; the
 # results are recorded in doc/notes.rst

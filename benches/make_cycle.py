@@ -2,10 +2,10 @@
 # ============================================================================
 # make_cycle.py : types out the macro benches and their schedules
 # ============================================================================
-"""Writes benches/cycle_checker.sp and cycle_inverse.sp (store, power-off and
-restore driven by the bench), cycle_seq_checker.sp and cycle_seq_inverse.sp
-(the same from the sequencer through d_cosim), benches/read.sp and the
-schedules that nvsram.cycle reads after each power-cycle run."""
+"""Writes benches/cycle_checker.sp and cycle_inverse.sp (the whole power
+cycle, with store, power-off and restore from the sequencer's RTL through
+d_cosim), benches/read.sp and the schedules that nvsram.cycle reads after
+each power-cycle run."""
 
 import json
 import math
@@ -20,15 +20,12 @@ WORDS = 16
 START = 20.0
 CYCLE = 10.0          # 100 MHz, clk high for the second half
 ADDRESS_AFTER = 1.0   # inputs move 1 ns after clk falls
-RESET_SLOT = 16.0     # one word's RESET: address, 12 ns, gap
-SET_SLOT = 29.0       # one word's SET: address, 25 ns, gap
 RESET_NS = 12.0
 SET_NS = 25.0
 OFF_LEAD = 100.0      # pwr_en low before VDD falls
 VDD_EDGE = 50.0
 VDD_OFF = 200.0
 RESTORE_WAIT = 100.0  # VDD up with pwr_en low before the restore
-RESTORE_LEAD = 50.0   # nv_restore before pwr_en
 RESTORE_HOLD = 1200.0 # nv_restore falls this long after pwr_en
 EDGE = 0.1
 LARGEST_STEP = 1.0
@@ -117,43 +114,6 @@ class Program:
         self.reads.append({"t_ns": self.time + 0.9, "word": word, "expect": expect, "restore": restore})
 
     # ------------------------------------------------------------------------
-    # driven by the bench
-    # ------------------------------------------------------------------------
-    def store(self, words):
-        """Store of the given words: the RESET of every word, then the SET of
-        every word. The bitlines then fall to VSS once and rise to VDD once in
-        the whole store; a swing on a bitline pushes the charge of every
-        unselected memristor node through its device (design failure notes)."""
-        self.waves["nv_store"].set(self.time + 1.5, 1)
-        windows = {word: [] for word in words}
-        for pulse, slot, length in (("nv_reset", RESET_SLOT, RESET_NS),
-                                    ("nv_set", SET_SLOT, SET_NS)):
-            for word in words:
-                start = self.time
-                self.address(word)
-                self.waves[pulse].set(start + 2, 1)
-                self.waves[pulse].set(start + 2 + length, 0)
-                windows[word].append([start + 1.5, start + slot])
-                self.time += slot
-        self.waves["nv_store"].set(self.time - 1.5, 0)
-        self.stores += [{"word": word, "windows": windows[word]} for word in words]
-
-    def power_cycle(self):
-        self.waves["pwr_en"].set(self.time, 0)
-        fall = self.time + OFF_LEAD
-        rise = fall + VDD_EDGE + VDD_OFF
-        self.supply += [(fall, 1), (fall + VDD_EDGE, 0), (rise, 0), (rise + VDD_EDGE, 1)]
-        restore = rise + VDD_EDGE + RESTORE_WAIT
-        self.waves["nv_restore"].set(restore, 1)
-        self.pwr_en_rise = restore + RESTORE_LEAD
-        self.waves["pwr_en"].set(self.pwr_en_rise, 1)
-        self.restore_end = self.pwr_en_rise + RESTORE_HOLD
-        self.waves["nv_restore"].set(self.restore_end, 0)
-        self.vdd_off = (fall, rise)
-        self.time = self.restore_end + 20
-
-
-    # ------------------------------------------------------------------------
     # with the sequencer
     # ------------------------------------------------------------------------
     def request(self, name, time):
@@ -227,18 +187,6 @@ def read_back(program, pattern):
         program.read(word, pattern[word], restore=True)
     program.time += 10
     return program
-
-
-def cycle_program(pattern, other):
-    program = Program()
-    write_and_read(program, pattern)
-    program.store_start = program.time
-    program.store(range(WORDS))
-    program.store_end = program.time
-    for word in range(WORDS):
-        program.write(word, other[word])
-    program.power_cycle()
-    return read_back(program, pattern)
 
 
 def sequenced_program(pattern):
@@ -368,44 +316,35 @@ def written(kept, probes):
             "wrdata restore.txt v(xdut.vdda) " + " ".join(probes), "quit", ".endc", ""]
 
 
-def schedule_of(program, pattern, shift, sequenced):
+def latch_node(row, column, side):
+    return f"v(xdut.xarray.xt{row // 4}_{column // 4}.xc{row % 4}_{column % 4}_{side})"
+
+
+def start_measures(moment):
+    """VDDA and both nodes of every latch as pwr_en rises at the pins."""
+    names = ["start_vdda"]
+    measures = [f"meas tran start_vdda find v(xdut.vdda) at={moment:g}n"]
+    for row in range(WORDS):
+        for column in range(BITS):
+            for side in ("q", "qb"):
+                name = f"start_r{row:02d}c{column:02d}{side}"
+                names.append(name)
+                measures.append(f"meas tran {name} find {latch_node(row, column, side)} at={moment:g}n")
+    return names, measures
+
+
+def schedule_of(program, pattern, shift):
     """What nvsram.cycle reads; shift moves the header's edges to the pins."""
     return {
         "data": "cycle.txt", "log": "run.log",
         "q": [f"v(q{bit})" for bit in range(BITS)], "vdd": "v(vdd)", "vdda": "v(xdut.vdda)",
         "supply_current": "i(vsupply)", "reads": program.reads, "stores": program.stores,
         "pwr_en_rise_ns": program.pwr_en_rise + shift, "restore_end_ns": program.restore_end + shift,
-        "devices": devices(pattern), "sequencer": sequenced,
+        "devices": devices(pattern),
     }
 
 
-def cycle_deck(name, pattern, other, r0):
-    program = cycle_program(pattern, other)
-    words = "checkerboard" if pattern == CHECKER else "inverse checkerboard"
-    lines = header(f"{name}.sp : whole power cycle of the macro, {words}",
-                   [f"Every memristor starts at {r0 / 1e3:g} kOhm. Write and read the pattern, store all",
-                    "16 words, write the opposite pattern, cut VDD for 200 ns, bring it back with",
-                    "pwr_en low, restore by the header ramp and read every word again."])
-    lines += supply_lines(program) + [""] + stimulus(program) + [""] + macro(r0) + [""]
-    stored, restored = program.store_end - 0.5, program.restore_end + 15
-    measures = device_measures(stored, restored)
-    kept = ([f"v(q{bit})" for bit in range(BITS)] + ["v(vdd)", "v(xdut.vdda)", "i(vsupply)", "v(pwr_en)"]
-            + [state(row, column, side) for row in range(WORDS) for column in range(BITS) for side in "lr"])
-    probes = ["v(xdut.xarray.xt0_0.xc0_0_q)", "v(xdut.xarray.xt0_0.xc0_0_qb)",
-              "v(xdut.xarray.xt0_0.xc0_1_q)", "v(xdut.xarray.xt0_0.xc0_1_qb)", "v(xdut.bl0)"]
-    lines += ["", ".save " + " ".join(kept[:20] + probes)]
-    lines += [".save " + " ".join(kept[index:index + 8]) for index in range(20, len(kept), 8)]
-    lines += ["", "* max step 0.5 ns: Newton failed at VDD rise with 2 ns on the schematic tile,",
-              "* and with 1 ns on the extracted one, as the periphery wakes",
-              f".tran 0.1n {program.time:g}n 0 0.5n", "",
-              "* quit ends the batch run here: without it ngspice -b runs the .tran again",
-              ".control", "run", "",
-              *measures, "", *written(kept, probes)]
-    return lines, schedule_of(program, pattern, 0.0, False)
-
-
-
-def sequenced_deck(name, pattern, r0):
+def cycle_deck(name, pattern, r0):
     program = sequenced_program(pattern)
     words = "checkerboard" if pattern == CHECKER else "inverse checkerboard"
     lines = header(f"{name}.sp : whole power cycle of the macro, {words}",
@@ -413,12 +352,16 @@ def sequenced_deck(name, pattern, r0):
                     "sequencer stores all 16 words and drops pwr_en; VDD is cut for 200 ns and",
                     "brought back with the sequencer in reset; the sequencer restores by the header",
                     "ramp and stores every word again; every word is read."])
+    lines += ["* 1 TOhm from every node to ground, a pA at most: without it cycle_inverse",
+              "* stopped at ss_cold in the store's SET phase, Newton failing at any step",
+              ".option rshunt=1e12", ""]
     lines += supply_lines(program) + [""] + stimulus(program) + [""] + macro(r0) + [""]
 
     # the states after the restore are read before its store's first pulse
     stored = program.store_end + OUTPUT_DELAY - 0.5
     restored = program.restore_end + OUTPUT_DELAY + 1
     measures = device_measures(stored, restored)
+    starts, start_lines = start_measures(program.pwr_en_rise + OUTPUT_DELAY)
     counts = {}
     edges = []
     for edge in program.edges:
@@ -435,6 +378,10 @@ def sequenced_deck(name, pattern, r0):
               "v(xdut.xarray.xt0_0.xc0_1_q)", "v(xdut.xarray.xt0_0.xc0_1_qb)", "v(xdut.bl0)"]
     lines += ["", ".save " + " ".join(kept[:23] + probes)]
     lines += [".save " + " ".join(kept[index:index + 8]) for index in range(23, len(kept), 8)]
+    latches = [latch_node(row, column, side) for row in range(WORDS) for column in range(BITS)
+               for side in ("q", "qb")]
+    lines += ["* both nodes of every latch, for the charge left as pwr_en rises"]
+    lines += [".save " + " ".join(latches[index:index + 8]) for index in range(0, len(latches), 8)]
     lines += ["", "* the pins' edges are timed at half of the corner's VDD", ".csparam pin_threshold={vdd/2}"]
     lines += ["", "* largest step 1 ns: Newton failed at VDD rise with 2 ns on the schematic tile,",
               "* and a latch decides in the restore",
@@ -444,10 +391,12 @@ def sequenced_deck(name, pattern, r0):
               "* An XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit.",
               "* The bridges and the co-simulation hold no analog state, so the default stays.",
               "set xtrtol=7", "run", "",
-              *measures, "", "* the sequencer's edges at the macro's pins", *edges, "",
+              *measures, "", "* charge left on VDDA and the latches as pwr_en rises", *start_lines, "",
+              "* the sequencer's edges at the macro's pins", *edges, "",
               *written(kept, probes)]
-    schedule = schedule_of(program, pattern, OUTPUT_DELAY, True)
+    schedule = schedule_of(program, pattern, OUTPUT_DELAY)
     schedule.update({
+        "start_nodes": starts,
         "edges": [{"meas": edge["meas"], "ns": edge["ns"]} for edge in program.edges],
         "edge_lag_ns": EDGE_LAG,
         "pulses": {
@@ -509,12 +458,8 @@ def read_deck():
 def main():
     out = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
     out.mkdir(parents=True, exist_ok=True)
-    decks = [cycle_deck("cycle_checker", CHECKER, INVERSE, 10e3),
-             cycle_deck("cycle_inverse", INVERSE, CHECKER, 100e3),
-             sequenced_deck("cycle_seq_checker", CHECKER, 10e3),
-             sequenced_deck("cycle_seq_inverse", INVERSE, 100e3)]
-    for name, (lines, schedule) in zip(["cycle_checker", "cycle_inverse", "cycle_seq_checker",
-                                        "cycle_seq_inverse"], decks):
+    decks = [cycle_deck("cycle_checker", CHECKER, 10e3), cycle_deck("cycle_inverse", INVERSE, 100e3)]
+    for name, (lines, schedule) in zip(["cycle_checker", "cycle_inverse"], decks):
         (out / f"{name}.sp").write_text("\n".join(lines))
         (out / f"{name}.schedule.json").write_text(json.dumps(schedule, indent=1) + "\n")
     (out / "read.sp").write_text("\n".join(read_deck()))

@@ -791,8 +791,8 @@ pattern, store and power off through the sequencer, restore, let the
 sequencer store every word again and read every word: 48 accesses and
 two stores against 64 accesses and one store.
 
-1.50 cycle_inverse stopped in the store at ss_cold (open)
----------------------------------------------------------
+1.50 cycle_inverse stopped in the store at ss_cold (traced in 1.53)
+--------------------------------------------------------------------
 With the decks of 1.48 and the sense amplifier and rail decoupling of
 main, cycle_inverse at ss_cold stopped at 716.1 ns with "timestep too
 small" at node vdd, 0.6 ns after word 4's address reached the pins in the
@@ -831,6 +831,69 @@ nv_restore's fall 1200.06 and 1200.07 ns (typ and ss_cold). Store energy
 was 58.1 and 41.8 pJ a word, the least HRS after the store 84.1 and
 77.2 kOhm, and the ramp 0.607 and 0.700 us. Each run took 24 to 27
 minutes of one thread. cycle_seq_inverse at ss_cold (1.50) was not rerun.
+
+1.53 Newton failed at any step in the SET phase at ss_cold
+----------------------------------------------------------
+The stop of 1.50 was rerun with the sequencer's 51-period lead
+(cycle_seq_inverse at ss_cold, 2026-12-25) and came back at the same
+time, 716.124 ns, "timestep too small" at node vdd with the step at
+1.25e-21 s, so Newton failed however short the step. It lies 0.6 ns after
+word 4's address reached the pins in the gap of the store's SET phase,
+as sel4 rises through mid-swing; the first run also printed "singular
+matrix" at the header's sense node just before it. A copy that saved
+every node from 705 ns showed nothing out of range at the last accepted
+point: every memristor state between 0.03 and 1.00, VDD and VDDA at
+1.0799 V, the header's gate at 16 mV. The same deck with a 0.5 ns
+largest step and a 0.5 ns co-simulation delay stopped the same way at
+947.6 ns, 0.6 ns after word 12's address. Four copies of the original
+deck, each with one change, all ran past 730 ns: the sparse 1.3 solver
+in place of KLU, reltol 1e-4, the memristor's direction width iband at
+100 pA, and a 1 TOhm shunt from every node to ground (ngspice's rshunt).
+The cause was not found; what the runs show is a solution that Newton
+cannot leave at a fixed state, met again at the same kind of edge, and
+that any small change of the equations avoids.
+
+The shunt is the one that changes no figure of the design. The only
+explicit shunt in the kit's PSP103 source is 1e-15 S from drain to source
+(a search of its Verilog-A for gmin), so at -40 C a node between off
+devices, such as the stack node of row 4's driver, which stood at -0.18 V
+before sel4 rose, has a conductance of the order of 1e-15 S; the
+shunt gives every node 1e-12 S, the floor that ngspice gives its own
+junction models, and draws at most a picoampere at these levels. On a
+memristor's state node (1 pF) it moves the state by under 4e-6 of its
+range over a whole cycle run. The cycle decks now set ``rshunt=1e12``.
+cycle_inverse at ss_cold then ran to the end (13,052 time points, 0
+errors, 0 restore errors, lrs_max_kohm 10.40), and cycle_checker at typ
+against the loop run of 1.52 gave hrs_min_kohm 84.21 against 84.06,
+lrs_max_kohm 10.531 against 10.520, lrs_after_kohm 23.02 against 22.92,
+store_pj 58.04 against 58.06 and the same ramp, moves smaller than those
+of the step changes of 1.45 (up to 1.4%).
+
+1.54 The sign-off's cycle benches take the sequencer
+----------------------------------------------------
+With 1.53 the co-simulated power cycle ran at every corner: the loop runs
+at ff_hot, sf_hot and fs_hot (2026-12-25, before the shunt) read every
+bit back in both patterns, with RESET 11.99 to 12.00 ns, SET 24.99 to
+25.00 ns, nv_restore 50.94 ns ahead of pwr_en and 1200.06 to 1200.07 ns
+from pwr_en to nv_restore's fall at the pins, in 1410 to 1573 s each
+with eight runs sharing the machine. benches/make_cycle.py therefore
+writes only the co-simulated decks, as cycle_checker and cycle_inverse;
+the bench-driven decks and loop/loop.toml are gone, and the four pulse
+rows of the loop configuration are the project's rows store_reset_width,
+store_set_width, restore_lead and restore_hold in signoff/nvsram.toml.
+
+The sequencer powers off at the end of its store (1.49), so the bench can
+no longer write the opposite pattern before the power-off, which was how
+the cycle made charge left in the array argue against the stored data.
+In its place each cycle run now measures VDDA and both nodes of all 256
+latches as pwr_en rises at the pin (leftover_mv, the largest magnitude):
+in the runs of 1.52 the two probed cells' nodes still held 33 to 152 mV
+of their data in the off time and fell to a few microvolts once
+nv_restore tied the bitlines to VSS, 50 ns ahead of pwr_en. The rows restore_leftover and
+restore_leftover_inverse hold it at 5 mV or less, about a tenth of the
+least restore margin of restore_cell, at every corner. The first runs of
+these decks lost every figure to it: ngspice's meas finds only saved
+vectors, and the latch nodes were not saved; the decks now save them.
 
 2. Run times
 ============

@@ -216,6 +216,19 @@ def device_figures(schedule, log, log_path):
             max(after_restore["lrs"]), min(after_restore["hrs"]))
 
 
+def leftover_mv(schedule, log, log_path):
+    """Largest magnitude of the listed nodes (VDDA and every latch node) as
+    pwr_en rises: charge left from before the power-off would argue for the
+    stored data, so the restore must start from VSS."""
+    worst = None
+    for index, name in enumerate(items(schedule, "start_nodes", "schedule")):
+        if not isinstance(name, str) or not name:
+            raise MeasureError(f"schedule start node {index} is not a name")
+        level = abs(meas_value(log, name, log_path))
+        worst = level if worst is None else max(worst, level)
+    return worst * 1e3
+
+
 # ----------------------------------------------------------------------------
 # sequencer edges at the macro's pins
 # ----------------------------------------------------------------------------
@@ -282,11 +295,8 @@ def measure(schedule_path):
 
     log, log_path = read_log(schedule, directory)
     hrs_min, lrs_max, lrs_after, hrs_after_min = device_figures(schedule, log, log_path)
-    # a bench that drives the store and restore pins itself has no sequencer edges
-    sequenced = entry(schedule, "sequencer", "schedule")
-    if not isinstance(sequenced, bool):
-        raise MeasureError("schedule: 'sequencer' is not true or false")
-    pulses = pulse_figures(schedule, log, log_path) if sequenced else []
+    leftover = leftover_mv(schedule, log, log_path)
+    pulses = pulse_figures(schedule, log, log_path)
 
     return [
         ("errors",             errors),
@@ -295,6 +305,7 @@ def measure(schedule_path):
         ("ramp_us",            ramp_us),
         ("ramp_delay_us",      ramp_delay_us),
         ("ramp_total_us",      ramp_total_us),
+        ("leftover_mv",        leftover),
         ("vdda_drop_mv",       drop_v * 1e3),
         ("hrs_min_kohm",       hrs_min),
         ("lrs_max_kohm",       lrs_max),

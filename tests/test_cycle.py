@@ -14,6 +14,8 @@
 #           from 0 at 1100 ns to 1.17 V at 1880 ns (1.5 mV/ns)
 #   devices hrs x 0.05/0.2 and 0.1/0.06, lrs x 0.99/0.98 and 0.995/0.9
 #           (after store/after restore)
+#   start   VDDA 0.2 mV, a latch's q at -3.1 mV and qb at 1.5 mV as pwr_en
+#           rises
 #   pins    RESET of words 3 and 7 12.1 and 11.9 ns wide, SET 25.3 and
 #           24.7 ns, nv_restore 50.1 ns ahead of pwr_en and 999.95 ns after
 #           it; every edge 0.05 to 0.5 ns after its schedule time
@@ -38,6 +40,7 @@ EXPECTED = {
     "ramp_us":            0.72,
     "ramp_delay_us":      0.14,
     "ramp_total_us":      0.86,
+    "leftover_mv":        3.1,
     "vdda_drop_mv":       30.0,
     "hrs_min_kohm":       91.0,
     "lrs_max_kohm":       10.9,
@@ -102,18 +105,6 @@ def test_known_answers(case, capsys):
         assert figures[name] == pytest.approx(value, rel=1e-5), name
 
 
-def test_bench_driven_store_has_no_pulse_figures(case, capsys):
-    def bench_driven(schedule):
-        schedule["sequencer"] = False
-        for key in ("edges", "edge_lag_ns", "pulses"):
-            del schedule[key]
-    edit_schedule(case, bench_driven)
-    figures = figures_of(case, capsys)
-    assert "set_ns" not in figures and "restore_ns" not in figures
-    for name in ("errors", "restore_errors", "store_pj", "hrs_min_kohm"):
-        assert figures[name] == pytest.approx(EXPECTED[name], rel=1e-5), name
-
-
 def test_ramp_levels_follow_corner_supply(case, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
     figures = figures_of(case, capsys)
@@ -143,12 +134,12 @@ def test_command_line(case):
 # ----------------------------------------------------------------------------
 # worst values in both orders
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("key", ["stores", "devices"])
+@pytest.mark.parametrize("key", ["stores", "devices", "start_nodes"])
 def test_worst_in_either_order(case, capsys, key):
     edit_schedule(case, lambda schedule: schedule[key].reverse())
     figures = figures_of(case, capsys)
     for name in ("store_pj", "hrs_min_kohm", "lrs_max_kohm", "lrs_after_kohm",
-                 "hrs_after_min_kohm"):
+                 "hrs_after_min_kohm", "leftover_mv"):
         assert figures[name] == pytest.approx(EXPECTED[name], rel=1e-5), name
 
 
@@ -201,7 +192,7 @@ def log_text(old, new):
 
 
 SCHEDULE_KEYS = ["data", "q", "vdd", "vdda", "supply_current", "reads", "stores",
-                 "pwr_en_rise_ns", "restore_end_ns", "devices", "log", "sequencer",
+                 "pwr_en_rise_ns", "restore_end_ns", "devices", "log", "start_nodes",
                  "edges", "edge_lag_ns", "pulses"]
 
 BROKEN = {
@@ -252,7 +243,11 @@ BROKEN = {
                          "not an edge"),
     "pulse_swapped":    (set_field(lambda s: s["pulses"]["reset_ns"][1].reverse()), "not after"),
     "pulse_pair":       (set_field(lambda s: s["pulses"]["restore_ns"][0].pop()), "not a pair"),
-    "sequencer_flag":   (set_field(lambda s: s.update(sequencer="yes")), "not true or false"),
+    "start_not_name":   (set_field(lambda s: s["start_nodes"].__setitem__(1, 3)), "not a name"),
+    "start_empty":      (set_field(lambda s: s.update(start_nodes=[])), "non-empty list"),
+    "start_missing":    (log_text("start_r03c00q       = -3.100000e-03\n", ""),
+                         "no meas line start_r03c00q"),
+    "start_garbled":    (log_text("-3.100000e-03", "-3.1e-0q"), "not a number"),
     "pulses_empty":     (set_field(lambda s: s.update(pulses={})), "non-empty object"),
     "pulse_list":       (set_field(lambda s: s["pulses"].update(set_ns=[])), "non-empty list"),
 }

@@ -12,10 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 GENERATED = [
     ("cells/make_array.py", ["rnv8t_tile.spice", "rnv8t_array.spice", "nvsram.spice"]),
     ("benches/make_cycle.py", ["cycle_checker.sp", "cycle_inverse.sp", "read.sp",
-                               "cycle_checker.schedule.json", "cycle_inverse.schedule.json",
-                               "cycle_seq_checker.sp", "cycle_seq_inverse.sp",
-                               "cycle_seq_checker.schedule.json",
-                               "cycle_seq_inverse.schedule.json"]),
+                               "cycle_checker.schedule.json", "cycle_inverse.schedule.json"]),
 ]
 
 
