@@ -322,15 +322,17 @@ def latch_node(row, column, side):
 
 def start_measures(moment):
     """VDDA and both nodes of every latch as pwr_en rises at the pins."""
-    names = ["start_vdda"]
+    pairs = []
     measures = [f"meas tran start_vdda find v(xdut.vdda) at={moment:g}n"]
     for row in range(WORDS):
         for column in range(BITS):
+            pair = []
             for side in ("q", "qb"):
                 name = f"start_r{row:02d}c{column:02d}{side}"
-                names.append(name)
+                pair.append(name)
                 measures.append(f"meas tran {name} find {latch_node(row, column, side)} at={moment:g}n")
-    return names, measures
+            pairs.append(pair)
+    return pairs, measures
 
 
 def schedule_of(program, pattern, shift):
@@ -396,7 +398,7 @@ def cycle_deck(name, pattern, r0):
               *written(kept, probes)]
     schedule = schedule_of(program, pattern, OUTPUT_DELAY)
     schedule.update({
-        "start_nodes": starts,
+        "start_pairs": starts, "start_vdda": "start_vdda",
         "edges": [{"meas": edge["meas"], "ns": edge["ns"]} for edge in program.edges],
         "edge_lag_ns": EDGE_LAG,
         "pulses": {

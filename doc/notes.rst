@@ -885,15 +885,23 @@ store_set_width, restore_lead and restore_hold in signoff/nvsram.toml.
 The sequencer powers off at the end of its store (1.49), so the bench can
 no longer write the opposite pattern before the power-off, which was how
 the cycle made charge left in the array argue against the stored data.
-In its place each cycle run now measures VDDA and both nodes of all 256
-latches as pwr_en rises at the pin (leftover_mv, the largest magnitude):
-in the runs of 1.52 the two probed cells' nodes still held 33 to 152 mV
-of their data in the off time and fell to a few microvolts once
-nv_restore tied the bitlines to VSS, 50 ns ahead of pwr_en. The rows restore_leftover and
-restore_leftover_inverse hold it at 5 mV or less, about a tenth of the
-least restore margin of restore_cell, at every corner. The first runs of
-these decks lost every figure to it: ngspice's meas finds only saved
-vectors, and the latch nodes were not saved; the decks now save them.
+In its place each cycle run now measures both nodes of all 256 latches
+and VDDA as pwr_en rises at the pin: leftover_mv is the largest split
+|q - qb| of any latch, the charge that would argue for the stored data,
+and vdda_start_mv the level of VDDA, common to both sides of every
+latch. In the runs of 1.52 the two probed cells' nodes still held 33 to
+152 mV of their data in the off time and fell to a few microvolts once
+nv_restore tied the bitlines to VSS, 50 ns ahead of pwr_en. The rows
+restore_leftover and restore_leftover_inverse hold the split at 5 mV or
+less, about a tenth of the least restore margin of restore_cell, at
+every corner. Two first versions failed. The first runs lost every
+figure to the new measures: ngspice's meas finds only saved vectors, and
+the latch nodes were not saved; the decks now save them. The next took
+the largest magnitude of VDDA and every node, which read 3.6 mV at
+ff_hot, all of it VDDA fed by the off header's leakage, with no latch
+split above 0.04 mV; and signoff judged the microvolt figures as
+printed without their unit's prefix until the benches listed
+leftover_mv under as_printed.
 
 2. Run times
 ============

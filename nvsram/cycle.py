@@ -216,17 +216,23 @@ def device_figures(schedule, log, log_path):
             max(after_restore["lrs"]), min(after_restore["hrs"]))
 
 
-def leftover_mv(schedule, log, log_path):
-    """Largest magnitude of the listed nodes (VDDA and every latch node) as
-    pwr_en rises: charge left from before the power-off would argue for the
-    stored data, so the restore must start from VSS."""
+def start_figures(schedule, log, log_path):
+    """As pwr_en rises: the largest split |q - qb| of any latch, in mV, and
+    VDDA, in mV. A split left from before the power-off would argue for the
+    stored data, so the restore must start from none; VDDA is common to both
+    sides of every latch."""
     worst = None
-    for index, name in enumerate(items(schedule, "start_nodes", "schedule")):
-        if not isinstance(name, str) or not name:
-            raise MeasureError(f"schedule start node {index} is not a name")
-        level = abs(meas_value(log, name, log_path))
-        worst = level if worst is None else max(worst, level)
-    return worst * 1e3
+    for index, pair in enumerate(items(schedule, "start_pairs", "schedule")):
+        where = f"schedule start pair {index}"
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise MeasureError(f"{where} is not a pair [q, qb]")
+        for name in pair:
+            if not isinstance(name, str) or not name:
+                raise MeasureError(f"{where} holds something that is not a name")
+        split = abs(meas_value(log, pair[0], log_path) - meas_value(log, pair[1], log_path))
+        worst = split if worst is None else max(worst, split)
+    vdda = meas_value(log, text(schedule, "start_vdda", "schedule"), log_path)
+    return worst * 1e3, vdda * 1e3
 
 
 # ----------------------------------------------------------------------------
@@ -295,7 +301,7 @@ def measure(schedule_path):
 
     log, log_path = read_log(schedule, directory)
     hrs_min, lrs_max, lrs_after, hrs_after_min = device_figures(schedule, log, log_path)
-    leftover = leftover_mv(schedule, log, log_path)
+    leftover, vdda_start = start_figures(schedule, log, log_path)
     pulses = pulse_figures(schedule, log, log_path)
 
     return [
@@ -306,6 +312,7 @@ def measure(schedule_path):
         ("ramp_delay_us",      ramp_delay_us),
         ("ramp_total_us",      ramp_total_us),
         ("leftover_mv",        leftover),
+        ("vdda_start_mv",      vdda_start),
         ("vdda_drop_mv",       drop_v * 1e3),
         ("hrs_min_kohm",       hrs_min),
         ("lrs_max_kohm",       lrs_max),

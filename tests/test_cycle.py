@@ -14,8 +14,8 @@
 #           from 0 at 1100 ns to 1.17 V at 1880 ns (1.5 mV/ns)
 #   devices hrs x 0.05/0.2 and 0.1/0.06, lrs x 0.99/0.98 and 0.995/0.9
 #           (after store/after restore)
-#   start   VDDA 0.2 mV, a latch's q at -3.1 mV and qb at 1.5 mV as pwr_en
-#           rises
+#   start   VDDA 0.2 mV as pwr_en rises; word 3 bit 0 q at -3.1 mV and qb
+#           at 1.5 mV (split 4.6 mV), word 7 bit 1 at 2.0 and 2.5 mV
 #   pins    RESET of words 3 and 7 12.1 and 11.9 ns wide, SET 25.3 and
 #           24.7 ns, nv_restore 50.1 ns ahead of pwr_en and 999.95 ns after
 #           it; every edge 0.05 to 0.5 ns after its schedule time
@@ -40,7 +40,8 @@ EXPECTED = {
     "ramp_us":            0.72,
     "ramp_delay_us":      0.14,
     "ramp_total_us":      0.86,
-    "leftover_mv":        3.1,
+    "leftover_mv":        4.6,
+    "vdda_start_mv":      0.2,
     "vdda_drop_mv":       30.0,
     "hrs_min_kohm":       91.0,
     "lrs_max_kohm":       10.9,
@@ -134,7 +135,7 @@ def test_command_line(case):
 # ----------------------------------------------------------------------------
 # worst values in both orders
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("key", ["stores", "devices", "start_nodes"])
+@pytest.mark.parametrize("key", ["stores", "devices", "start_pairs"])
 def test_worst_in_either_order(case, capsys, key):
     edit_schedule(case, lambda schedule: schedule[key].reverse())
     figures = figures_of(case, capsys)
@@ -156,6 +157,21 @@ def test_shortest_pulse_in_either_order(case, capsys, figure):
     figures = figures_of(case, capsys)
     for name in ("reset_ns", "set_ns"):
         assert figures[name] == pytest.approx(EXPECTED[name], rel=1e-5), name
+
+
+def test_split_not_level(case, capsys):
+    # both nodes of a latch at the same level leave no split: word 3's q
+    # at its qb's 1.5 mV leaves word 7's 0.5 mV
+    edit_text(case / "run.log", "start_r03c00q       = -3.100000e-03",
+              "start_r03c00q       =  1.500000e-03")
+    assert figures_of(case, capsys)["leftover_mv"] == pytest.approx(0.5, rel=1e-5)
+
+
+def test_split_either_sign(case, capsys):
+    # qb below q counts the same as q below qb
+    edit_text(case / "run.log", "start_r07c01qb      =  2.500000e-03",
+              "start_r07c01qb      = -8.000000e-03")
+    assert figures_of(case, capsys)["leftover_mv"] == pytest.approx(10.0, rel=1e-5)
 
 
 def test_smaller_store_alone(case, capsys):
@@ -192,7 +208,7 @@ def log_text(old, new):
 
 
 SCHEDULE_KEYS = ["data", "q", "vdd", "vdda", "supply_current", "reads", "stores",
-                 "pwr_en_rise_ns", "restore_end_ns", "devices", "log", "start_nodes",
+                 "pwr_en_rise_ns", "restore_end_ns", "devices", "log", "start_pairs", "start_vdda",
                  "edges", "edge_lag_ns", "pulses"]
 
 BROKEN = {
@@ -243,11 +259,16 @@ BROKEN = {
                          "not an edge"),
     "pulse_swapped":    (set_field(lambda s: s["pulses"]["reset_ns"][1].reverse()), "not after"),
     "pulse_pair":       (set_field(lambda s: s["pulses"]["restore_ns"][0].pop()), "not a pair"),
-    "start_not_name":   (set_field(lambda s: s["start_nodes"].__setitem__(1, 3)), "not a name"),
-    "start_empty":      (set_field(lambda s: s.update(start_nodes=[])), "non-empty list"),
+    "start_not_name":   (set_field(lambda s: s["start_pairs"][1].__setitem__(1, 3)), "not a name"),
+    "start_not_pair":   (set_field(lambda s: s["start_pairs"][0].pop()), "not a pair"),
+    "start_empty":      (set_field(lambda s: s.update(start_pairs=[])), "non-empty list"),
     "start_missing":    (log_text("start_r03c00q       = -3.100000e-03\n", ""),
                          "no meas line start_r03c00q"),
+    "start_qb_missing": (log_text("start_r07c01qb      =  2.500000e-03\n", ""),
+                         "no meas line start_r07c01qb"),
     "start_garbled":    (log_text("-3.100000e-03", "-3.1e-0q"), "not a number"),
+    "start_vdda_missing": (log_text("start_vdda          =  2.000000e-04\n", ""),
+                           "no meas line start_vdda"),
     "pulses_empty":     (set_field(lambda s: s.update(pulses={})), "non-empty object"),
     "pulse_list":       (set_field(lambda s: s["pulses"].update(set_ns=[])), "non-empty list"),
 }
