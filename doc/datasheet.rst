@@ -170,12 +170,9 @@ ff_hot (ff, 1.32 V, 125 C, best-case passives), sf_hot and fs_hot
 (1.08 V, 125 C). Where 40 mismatch seeds were run, the worst seed counts.
 The runs, all of 2026-12-25, are:
 
-- CI run: ``.ci/run`` on a fresh clone of commit 43cdb2b with an empty
+- CI run: ``.ci/run`` on a fresh clone of commit 582c749 with an empty
   HOME, every row of signoff/nvsram.toml and signoff/tile.toml at its
   corners and seeds;
-- loop runs: ``signoff sim loop/loop.toml``, cycle_seq_checker at typ
-  and ss_cold and cycle_seq_inverse at typ, with the sequencer in the
-  loop through d_cosim;
 - records run: ``make records``.
 
 5.1 Read and write
@@ -213,9 +210,9 @@ A store drives the '1' side of every cell of a word to HRS in 12 ns and the
 ======================================  =====  =======  ======  ======  ======  =================
 Parameter                               typ    ss_cold  ff_hot  sf_hot  fs_hot  limit
 ======================================  =====  =======  ======  ======  ======  =================
-store energy, one word (pJ)             57.7   44.3     72.9    45.8    46.8    at most 180 (typ)
-least HRS after a store (kOhm)          84.7   76.9     90.1    80.7    82.7    at least 90
-greatest LRS after a store (kOhm)       10.49  10.42    10.36   10.43   10.49   at most 11
+store energy, one word (pJ)             58.0   43.6     70.5    44.5    45.3    at most 180 (typ)
+least HRS after a store (kOhm)          84.2   76.0     90.3    80.8    82.8    at least 90
+greatest LRS after a store (kOhm)       10.52  10.40    10.32   10.41   10.40   at most 11
 latch upsets in store, 40 seeds         0      0        0       0       0       0
 switch open on a floating bitline (ns)  0      0        0       0       0       0
 ======================================  =====  =======  ======  ======  ======  =================
@@ -231,20 +228,22 @@ below 1.65 V reaches 90 kOhm in 12 ns at ss_cold (design failure notes,
 The array supply ramp and the restore are given below (extracted for the
 power cycle, schematic for restore_cell and the header, CI run).
 
-======================================  =====  =======  ======  ======  ======  ===========
-Parameter                               typ    ss_cold  ff_hot  sf_hot  fs_hot  limit
-======================================  =====  =======  ======  ======  ======  ===========
-bit errors, power cycle, both patterns  0      0        0       0       0       0
-VDDA 5% to 95%, power cycle (us)        0.607  0.700    0.564   0.688   0.667   0.5 to 1.0
-pwr_en to VDDA 95%, power cycle (us)    0.714  0.860    0.599   0.753   0.770   at most 1.2
-VDDA 5% to 95%, 5.8 mA load (us)        0.661  0.785    0.588   0.722   0.712   0.5 to 1.0
-pwr_en to VDDA 95%, 5.8 mA load (us)    0.782  0.965    0.641   0.818   0.838   at most 1.2
-header loop phase margin (deg)          86.4   85.1     88.2    87.6    86.7    at least 45
-restore failures, 40 seeds, HRS 50k     0      0        0       0       0       0
-least restore margin, HRS 50k (mV)      61.0   67.6     51.0    43.0    43.8    -
-restore failures, 40 seeds, HRS 30k     1      1        0       1       1       0 (stretch)
-HRS drift, 10 us before restore (%)     0.13   0.20     0.15    0.06    0.02    at most 1
-======================================  =====  =======  ======  ======  ======  ===========
+======================================  ======  =======  ======  ======  ======  ===========
+Parameter                               typ     ss_cold  ff_hot  sf_hot  fs_hot  limit
+======================================  ======  =======  ======  ======  ======  ===========
+bit errors, power cycle, both patterns  0       0        0       0       0       0
+VDDA 5% to 95%, power cycle (us)        0.607   0.700    0.564   0.688   0.667   0.5 to 1.0
+pwr_en to VDDA 95%, power cycle (us)    0.714   0.860    0.598   0.753   0.770   at most 1.2
+latch split as pwr_en rises (mV)        0.0024  0.0002   0.042   0.0044  0.0041  at most 5
+VDDA as pwr_en rises (mV)               0.009   0.00002  3.6     1.8     0.31    -
+VDDA 5% to 95%, 5.8 mA load (us)        0.661   0.785    0.588   0.722   0.712   0.5 to 1.0
+pwr_en to VDDA 95%, 5.8 mA load (us)    0.782   0.965    0.641   0.818   0.838   at most 1.2
+header loop phase margin (deg)          86.4    85.1     88.2    87.6    86.7    at least 45
+restore failures, 40 seeds, HRS 50k     0       0        0       0       0       0
+least restore margin, HRS 50k (mV)      61.0    67.6     51.0    43.0    43.8    -
+restore failures, 40 seeds, HRS 30k     1       1        0       1       1       0 (stretch)
+HRS drift, 10 us before restore (%)     0.13    0.20     0.15    0.06    0.02    at most 1
+======================================  ======  =======  ======  ======  ======  ===========
 
 The restore at ss_cold on the extracted array is shown below: VDDA, the two
 nodes of a cell restoring '1' and of a cell restoring '0', and a bitline
@@ -280,22 +279,22 @@ worst setup or hold slack (ns)    0.022  at least 0
 routing and antenna violations    0      0
 ================================  =====  ==========
 
-In the loop runs the pulses at the macro's pins, after the sequencer's
-outputs pass the PDK's buffers, measured as below (extracted).
+In the power cycle of the CI run the sequencer runs in Icarus through
+ngspice's d_cosim, and its outputs reach the macro through the PDK's
+buffers. The shortest pulses at the macro's pins over the 16 words were
+as below (cycle_checker, extracted).
 
-===================================  =======  =======  ===========
-Figure                               typ      ss_cold  limit
-===================================  =======  =======  ===========
-RESET pulse (ns)                     11.98    11.99    12
-SET pulse (ns)                       24.98    24.99    25
-nv_restore rise to pwr_en rise (ns)  50.94    50.93    at least 50
-pwr_en rise to nv_restore fall (ns)  1200.06  1200.07  1200
-bit errors, checkerboard             0        0        0
-===================================  =======  =======  ===========
+===================================  =======  =======  =======  =======  =======  ===============
+Figure                               typ      ss_cold  ff_hot   sf_hot   fs_hot   limit
+===================================  =======  =======  =======  =======  =======  ===============
+RESET pulse (ns)                     11.98    12.00    12.00    11.99    12.00    11.5 to 12.5
+SET pulse (ns)                       25.00    25.00    25.00    24.99    25.00    24.5 to 25.5
+nv_restore rise to pwr_en rise (ns)  50.94    50.93    50.94    50.94    50.94    at least 50
+pwr_en rise to nv_restore fall (ns)  1200.06  1200.07  1200.06  1200.06  1200.07  1199.5 to 1200.5
+===================================  =======  =======  =======  =======  =======  ===============
 
-The inverse checkerboard with the sequencer read every bit back at typ as
-well. The co-simulated power cycle has not been run at the hot corners,
-and its inverse pattern stopped on a time-step failure at ss_cold.
+The inverse checkerboard gave the same widths within 0.01 ns at every
+corner.
 
 6. Error model
 ==============
@@ -378,6 +377,4 @@ best figure. They are:
 - the model predicts a restore yield at degraded HRS well below what the
   40-seed row shows (section 6.2);
 - the tile is larger than the 150 um2 planned;
-- the power cycle with the sequencer in the loop has run at typ only and
-  is not part of CI;
 - CI costs more than its budget of 240 core-minutes.

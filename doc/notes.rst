@@ -887,7 +887,7 @@ no longer write the opposite pattern before the power-off, which was how
 the cycle made charge left in the array argue against the stored data.
 In its place each cycle run now measures both nodes of all 256 latches
 and VDDA as pwr_en rises at the pin: leftover_mv is the largest split
-|q - qb| of any latch, the charge that would argue for the stored data,
+``|q - qb|`` of any latch, the charge that would argue for the stored data,
 and vdda_start_mv the level of VDDA, common to both sides of every
 latch. In the runs of 1.52 the two probed cells' nodes still held 33 to
 152 mV of their data in the off time and fell to a few microvolts once
@@ -902,6 +902,15 @@ ff_hot, all of it VDDA fed by the off header's leakage, with no latch
 split above 0.04 mV; and signoff judged the microvolt figures as
 printed without their unit's prefix until the benches listed
 leftover_mv under as_printed.
+
+The step was halved once for the latches' decisions: cycle_checker at typ
+with a 0.5 ns largest step and a 0.5 ns co-simulation delay (16,085 time
+points, 1819 s with other runs sharing the machine) against the CI run of
+582c749 at 1 ns (13,390 points). Errors and restore errors stayed 0; ramp_us
+read 0.60698 against 0.60696 us, hrs_min_kohm 84.66 against 84.21,
+lrs_max_kohm 10.500 against 10.531, lrs_after_kohm 22.92 against 23.02,
+and the pulse widths moved by at most 0.02 ns. store_pj moved the most,
+55.73 against 58.04 pJ (4%); it is judged at typ against 180 pJ.
 
 2. Run times
 ============
@@ -1153,6 +1162,38 @@ the budget of 240 by themselves. The budget is out of reach with the
 locked rows' runs unless a device evaluation gets cheaper or the step
 control looser than the latch decisions allow; it stays on the pending
 list as ci_budget with its best figure.
+
+2.6 CI run with the sequencer in the loop
+-----------------------------------------
+``.ci/run`` on a fresh clone of commit 582c749 with an empty HOME, under
+``/usr/bin/time``, took 63.9 minutes of wall time and 27,098 s of user
+plus system time (452 core-minutes) on the 8 cores, alone on the
+machine. It ended SIGNOFF
+OPEN for nvsram (store_hrs alone missed, pending; faults 4 of 4) and
+SIGNOFF PASS for the tile. Counted as in 2.5 (448 minutes in all):
+
+==================  ==============================  ========  =========
+Bench               runs                            s a run   minutes
+==================  ==============================  ========  =========
+cycle_checker       5 corners                       1567      130.6
+cycle_inverse       5 corners                       1552      129.3
+restore_cell        5 x 40 seeds x 2 HRS, 5 more    9.3       62.6
+cell_write          5 x 40 seeds                    14.5      48.5
+sa_offset           5 x 40 seeds                    5.8       19.2
+fault sa_pair_size  5 x 40 seeds                    5.5       18.5
+model               40 seeds at typ                 18.1      12.1
+fault restore_tie   40 seeds at typ                 15.5      10.9
+read                5 corners                       94        7.8
+seq_flow            once                            277       4.6
+restore_hold        5 corners                       31        2.6
+snm, header, rest   420                             -         1.8
+==================  ==============================  ========  =========
+
+The co-simulated cycle runs took 12,683 to 13,425 time points, against
+about 15,000 for the bench-driven decks (48 accesses and two stores
+against 64 accesses and one store), and 1428 to 1630 s each. The budget
+stays out of reach for the reason of 2.5: the ten cycle runs alone need
+about 260 core-minutes.
 
 3. Crossings
 ============

@@ -58,11 +58,9 @@ schematic. The runs named in the table are these, all of 2026-12-25 at the five 
 (typ 1.2 V 25 C; ss_cold 1.08 V -40 C; ff_hot 1.32 V 125 C; sf_hot and fs_hot 1.08 V
 125 C), with 40 mismatch seeds where a row asks for them:
 
-- "CI run": `.ci/run` on a fresh clone of commit 43cdb2b with an empty HOME (73.3
-  minutes and 449 core-minutes on 8 cores);
-- "loop runs": `signoff sim loop/loop.toml` (`make cycle-seq` at typ), the power cycle with
-  the sequencer's RTL in the loop through d_cosim, cycle_seq_checker at typ and ss_cold and
-  cycle_seq_inverse at typ;
+- "CI run": `.ci/run` on a fresh clone of commit 582c749 with an empty HOME (63.9
+  minutes and 452 core-minutes on 8 cores), where the power cycle takes its store,
+  power-off and restore from the sequencer's RTL through d_cosim at every corner;
 - "records run": `make records`, the error model with its parameters from model-bench and
   sa_offset runs at the five corners.
 
@@ -80,7 +78,7 @@ doc/datasheet.rst, gives every figure by corner.
 | restore_hrs50 | restore_cell.fails, HRS 50 kOhm | 0 | 0 | 0 | CI run | schematic | met |
 | read_snm | snm.snm_mv, least of 40 seeds | at least 60 mV | 211.4 | 140.4 (ff_hot) | CI run | schematic | met |
 | sa_offset | sa_offset.offset_mv, sigma of 40 seeds | at most 12 mV | 7.88 | 9.94 (ff_hot) | CI run | schematic | met |
-| store_energy | cycle_checker.store_pj, one word | at most 180 pJ | 57.7 | - | CI run | extracted tile | met |
+| store_energy | cycle_checker.store_pj, one word | at most 180 pJ | 58.0 | - | CI run | extracted tile | met |
 | supply_ramp | cycle_checker.ramp_us, 5% to 95% | 0.5 to 1.0 us | 0.607 | 0.564 (ff_hot), 0.700 (ss_cold) | CI run | extracted tile | met |
 | restore_hrs30 (stretch) | restore_cell.fails, HRS 30 kOhm | 0 | 1 | 1 (seed 15; 0 at ff_hot) | CI run | schematic | missed (stretch) |
 | model_hrs | model.hrs_error_pct, 40 seeds | at most 15% | 8.32 | - | CI run | model against schematic | met |
@@ -95,8 +93,14 @@ The project's own rows:
 | row | figure | limit | typ | worst | run | source | state |
 |---|---|---|---|---|---|---|---|
 | supply_ramp_total | cycle_checker.ramp_total_us | at most 1.2 us | 0.714 | 0.860 (ss_cold) | CI run | extracted tile | met |
-| store_hrs | cycle_checker.hrs_min_kohm | at least 90 kOhm | 84.7 | 76.9 (ss_cold) | CI run | extracted tile | pending, out of reach |
-| store_lrs | cycle_inverse.lrs_max_kohm | at most 11 kOhm | 10.49 | 10.49 (fs_hot) | CI run | extracted tile | met |
+| store_hrs | cycle_checker.hrs_min_kohm | at least 90 kOhm | 84.2 | 76.0 (ss_cold) | CI run | extracted tile | pending, out of reach |
+| store_lrs | cycle_inverse.lrs_max_kohm | at most 11 kOhm | 10.52 | 10.52 (typ) |
+| store_reset_width | cycle_checker.reset_ns, at the pin | 11.5 to 12.5 ns | 11.98 | 11.98 (typ), 12.00 (fs_hot) | CI run | extracted tile, RTL | met |
+| store_set_width | cycle_checker.set_ns, at the pin | 24.5 to 25.5 ns | 25.00 | 24.99 (sf_hot) | CI run | extracted tile, RTL | met |
+| restore_lead | cycle_checker.restore_lead_ns, at the pins | at least 50 ns | 50.94 | 50.93 (ss_cold) | CI run | extracted tile, RTL | met |
+| restore_hold | cycle_checker.restore_ns, at the pins | 1199.5 to 1200.5 ns | 1200.06 | 1200.07 (ss_cold) | CI run | extracted tile, RTL | met |
+| restore_leftover | cycle_checker.leftover_mv, latch split at pwr_en | at most 5 mV | 0.0021 | 0.039 (ff_hot) | CI run | extracted tile | met |
+| restore_leftover_inverse | cycle_inverse.leftover_mv | at most 5 mV | 0.0024 | 0.042 (ff_hot) | CI run | extracted tile | met | CI run | extracted tile | met |
 | restore_after_store | restore_cell.fails_after_store | 0 | 0 | 0 | CI run | schematic | met |
 | restore_ramp | restore_cell.ramp_us | 0.5 to 1.0 us | 0.661 | 0.588 (ff_hot), 0.785 (ss_cold) | CI run | schematic | met |
 | restore_ramp_total | restore_cell.ramp_total_us | at most 1.2 us | 0.782 | 0.965 (ss_cold) | CI run | schematic | met |
@@ -109,13 +113,10 @@ The project's own rows:
 | reset_hold | cell_write.store_upsets | 0 | 0 | 0 | CI run | schematic | met |
 | store_interlock | cell_write.float_ns | 0 ns | 0 | 0 | CI run | schematic | met |
 
-With the sequencer in the loop (loop runs, extracted tile) the power cycle reads every bit
-back (0 errors, 0 restore errors) in cycle_seq_checker at typ and ss_cold and in
-cycle_seq_inverse at typ, and the pulses at the macro's pins measure 11.98 ns (RESET),
-24.98 ns (SET), 50.94 ns from nv_restore to pwr_en and 1200.06 ns from pwr_en to
-nv_restore's fall at typ. Each run took 24 to 27 minutes of one thread; cycle_seq_inverse
-stopped at ss_cold and the hot corners have not been run (signoff/pending,
-sequencer_loop).
+In the power cycle the sequencer's RTL runs in Icarus through ngspice's d_cosim and drives
+the macro's store, power-off and restore pins through the PDK's buffers; the benches drive
+only the clock, write enable, data, the sequencer's requests and its reset. Both patterns
+read every bit back at every corner.
 
 The error model (records run, doc/model_records.txt) predicts that one of the 256 bits
 fails to restore at HRS 50 kOhm with probability 0.0037 at typ and 0.30 at ss_cold, when
@@ -139,9 +140,11 @@ design failures and run times in doc/notes.rst.
 
 ## Commands
 
-The main job, the whole power cycle at typical (write, read, store of all 16 words,
-inverse write, VDD cut and held off 200 ns, VDD back with pwr_en low, restore, read),
-with the restore plot doc/restore_typ.png drawn from that run:
+The main job, the whole power cycle at typical with the sequencer's RTL in the loop
+through d_cosim (write and read all 16 words; the sequencer stores all 16 words and drops
+pwr_en; VDD cut and held off 200 ns and brought back with the sequencer in reset; the
+sequencer restores by the header ramp and stores every word again; every word read), about
+25 minutes of one thread, with the restore plot doc/restore_typ.png drawn from that run:
 
     make cycle
 
@@ -153,11 +156,9 @@ open items signoff/pending:
 CI runs `.ci/run`, which installs what the project uses, builds from source and calls
 `make test`.
 
-Three longer runs stay outside CI: `make cycle-seq` (the same power cycle at typical with
-its store, power-off and restore driven by the sequencer's RTL through d_cosim, about 25
-minutes), `make records` (the error model's restore and read records, doc/model_records.txt
-and its two plots) and `make crossings` (each block's shortest bench at the corner
-crossings).
+Two longer runs stay outside CI: `make records` (the error model's restore and read
+records, doc/model_records.txt and its two plots) and `make crossings` (each block's
+shortest bench at the corner crossings).
 
 ## Tools
 
@@ -177,6 +178,5 @@ cells/ (one block a file), devices/ (memristor model), layout/ (tile script), be
 sequencer), tb/ (its testbench and reset test), flow/ (its OpenROAD flow script), nvsram/
 (Python: measurements, the error model and its bench, records, plots), signoff/
 (configurations, locked limits, pending list), crossings/ (the block benches at the corner
-crossings, `make crossings`), loop/ (the power cycle with the sequencer in the loop, `make
-cycle-seq`), tests/ (pytest, cases and planted faults), doc/ (datasheet, design review,
-design failure notes, plots). The last two configurations run outside CI.
+crossings, `make crossings`, a configuration outside CI), tests/ (pytest, cases and planted
+faults), doc/ (datasheet, design review, design failure notes, plots).
