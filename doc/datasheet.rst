@@ -168,7 +168,7 @@ array, and "model" for the Python model of section 6. The corners are typ
 (tt, 1.20 V, 25 C), ss_cold (ss, 1.08 V, -40 C, worst-case passives),
 ff_hot (ff, 1.32 V, 125 C, best-case passives), sf_hot and fs_hot
 (1.08 V, 125 C). Where 40 mismatch seeds were run, the worst seed counts.
-The runs, all of 2026-12-25, are:
+The runs, of 2026-12-25 and 26, are:
 
 - CI run: ``.ci/run`` on a fresh clone of commit 582c749 with an empty
   HOME, every row of signoff/nvsram.toml and signoff/tile.toml at its

@@ -54,7 +54,7 @@ Rnv8T Nonvolatile SRAM" (Asian Test Symposium 2013), sections II.B and IV.
 
 The cells are simulated from their schematics and the tile from its drawn layout: the
 cycle and read benches run on the tile's extracted netlist, the cell benches on the cell's
-schematic. The runs named in the table are these, all of 2026-12-25 at the five corners
+schematic. The runs named in the table are these, of 2026-12-25 and 26, at the five corners
 (typ 1.2 V 25 C; ss_cold 1.08 V -40 C; ff_hot 1.32 V 125 C; sf_hot and fs_hot 1.08 V
 125 C), with 40 mismatch seeds where a row asks for them:
 
