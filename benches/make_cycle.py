@@ -354,7 +354,7 @@ def cycle_deck(name, pattern, r0):
                     "sequencer stores all 16 words and drops pwr_en; VDD is cut for 200 ns and",
                     "brought back with the sequencer in reset; the sequencer restores by the header",
                     "ramp and stores every word again; every word is read."])
-    lines += ["* 1 TOhm from every node to ground, a pA at most: without it cycle_inverse",
+    lines += ["* 1 TOhm from every node to ground, 1.3 pA at most: without it cycle_inverse",
               "* stopped at ss_cold in the store's SET phase, Newton failing at any step",
               ".option rshunt=1e12", ""]
     lines += supply_lines(program) + [""] + stimulus(program) + [""] + macro(r0) + [""]

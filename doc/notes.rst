@@ -859,7 +859,7 @@ explicit shunt in the kit's PSP103 source is 1e-15 S from drain to source
 devices, such as the stack node of row 4's driver, which stood at -0.18 V
 before sel4 rose, has a conductance of the order of 1e-15 S; the
 shunt gives every node 1e-12 S, the floor that ngspice gives its own
-junction models, and draws at most a picoampere at these levels. On a
+junction models, and draws at most 1.3 pA at these levels. On a
 memristor's state node (1 pF) it moves the state by under 4e-6 of its
 range over a whole cycle run. The cycle decks now set ``rshunt=1e12``.
 cycle_inverse at ss_cold then ran to the end (13,052 time points, 0
