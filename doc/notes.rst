@@ -1193,7 +1193,16 @@ The co-simulated cycle runs took 12,683 to 13,425 time points, against
 about 15,000 for the bench-driven decks (48 accesses and two stores
 against 64 accesses and one store), and 1428 to 1630 s each. The budget
 stays out of reach for the reason of 2.5: the ten cycle runs alone need
-about 260 core-minutes.
+about 260 core-minutes. Where the time of a cycle run goes was measured
+once more with ngspice's ``rusage everything`` on the first 60 ns of
+cycle_checker at typ (the bench-driven deck of 43cdb2b, 13,202 equations,
+one thread, machine idle): of 42.1 s of transient analysis, loading the
+matrix (evaluating the devices) took 37.0 s, factoring 2.2 s and solving
+0.4 s, or 17.8 ms for each of 2077 Newton iterations. The deck holds
+about 3,600 of the kit's PSP103 MOSFETs (3,603 counted in the netlist of
+the CI run of 582c749), some 5 us each an evaluation, with 512 memristors
+and 13 of the kit's resistors; a cheaper matrix solver cannot help, and
+only fewer iterations can.
 
 3. Crossings
 ============
