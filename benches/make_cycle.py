@@ -274,14 +274,17 @@ def stimulus(program):
     return lines
 
 
+def latch_node(row, column, side):
+    return f"v(xdut.xarray.xt{row // 4}_{column // 4}.xc{row % 4}_{column % 4}_{side})"
+
+
 def macro(r0):
     """The macro, with every latch started at 0: an operating point alone leaves all 256 latches
     metastable, drawing crowbar current until the first edge upsets them together."""
     ports = (["vdd", "0", "clk", "we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
              + [f"q{bit}" for bit in range(BITS)] + ["nv_store", "nv_set", "nv_reset", "nv_restore", "pwr_en"])
     lines = ["* macro", "xdut " + " ".join(ports) + f" nvsram r0={r0:g}", "", "* latches start at 0"]
-    nodes = [f"v(xdut.xarray.xt{row // 4}_{column // 4}.xc{row % 4}_{column % 4}_q)=0"
-             for row in range(WORDS) for column in range(BITS)]
+    nodes = [f"{latch_node(row, column, 'q')}=0" for row in range(WORDS) for column in range(BITS)]
     lines += [".ic " + " ".join(nodes[index:index + 4]) for index in range(0, len(nodes), 4)]
     return lines
 
@@ -314,10 +317,6 @@ def written(kept, probes):
     return ["set wr_singlescale", "set wr_vecnames",
             "wrdata cycle.txt " + " ".join(kept[:20]),
             "wrdata restore.txt v(xdut.vdda) " + " ".join(probes), "quit", ".endc", ""]
-
-
-def latch_node(row, column, side):
-    return f"v(xdut.xarray.xt{row // 4}_{column // 4}.xc{row % 4}_{column % 4}_{side})"
 
 
 def start_measures(moment):
@@ -376,8 +375,8 @@ def cycle_deck(name, pattern, r0):
     kept = ([f"v(q{bit})" for bit in range(BITS)] + ["v(vdd)", "v(xdut.vdda)", "i(vsupply)", "v(pwr_en)"]
             + ["v(nv_reset)", "v(nv_set)", "v(nv_restore)"]
             + [state(row, column, side) for row in range(WORDS) for column in range(BITS) for side in "lr"])
-    probes = ["v(xdut.xarray.xt0_0.xc0_0_q)", "v(xdut.xarray.xt0_0.xc0_0_qb)",
-              "v(xdut.xarray.xt0_0.xc0_1_q)", "v(xdut.xarray.xt0_0.xc0_1_qb)", "v(xdut.bl0)"]
+    probes = [latch_node(0, 0, "q"), latch_node(0, 0, "qb"), latch_node(0, 1, "q"),
+              latch_node(0, 1, "qb"), "v(xdut.bl0)"]
     lines += ["", ".save " + " ".join(kept[:23] + probes)]
     lines += [".save " + " ".join(kept[index:index + 8]) for index in range(23, len(kept), 8)]
     latches = [latch_node(row, column, side) for row in range(WORDS) for column in range(BITS)

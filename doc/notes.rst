@@ -876,7 +876,7 @@ at ff_hot, sf_hot and fs_hot (2026-12-25, before the shunt) read every
 bit back in both patterns, with RESET 11.99 to 12.00 ns, SET 24.99 to
 25.00 ns, nv_restore 50.94 ns ahead of pwr_en and 1200.06 to 1200.07 ns
 from pwr_en to nv_restore's fall at the pins, in 1410 to 1573 s each
-with eight runs sharing the machine. benches/make_cycle.py therefore
+with seven to nine runs sharing the machine. benches/make_cycle.py therefore
 writes only the co-simulated decks, as cycle_checker and cycle_inverse;
 the bench-driven decks and loop/loop.toml are gone, and the four pulse
 rows of the loop configuration are the project's rows store_reset_width,
