@@ -24,7 +24,7 @@ xinv_n pwr_b pwr_en vss vss sg13_lv_nmos w=0.5u l=0.13u
 * 800 um: under 2.5% of VDD lost at the 6 mA restore load at ss_cold
 xsw vdda gate vdd vdd sg13_lv_pmos w=800u l=0.13u ng=160
 
-* gate at VDD while pwr_en is low, also while VDD powers up
+* gate at VDD while pwr_en is low and VDD is above the PMOS threshold
 xoff gate pwr_en vdd vdd sg13_lv_pmos w=2.0u l=0.13u
 
 * Miller capacitor (0.6 pF), dominant pole of the loop

@@ -93,9 +93,13 @@ bitline. The sequencer of section 4 produces this order.
 
 3.3 Power-off and restore
 -------------------------
-pwr_en falls before VDD. While pwr_en is low the header is off, VDDA is held
-at VSS, the precharge is off and every bitline is tied to VSS, so no
-memristor has a voltage across it. VDD can then be cut.
+pwr_en falls before VDD. While pwr_en is low the header is off, the
+precharge is off and every bitline is tied to VSS. VDDA is held near VSS
+only while VDD is above the switch's threshold. While VDD ramps through
+lower levels, and at 125 C while VDD is up with pwr_en low, the cells drive
+a small current through their memristors that moves each LRS device towards
+HRS, so VDD must fall and rise, and the restore must follow VDD, within the
+times of the table below.
 
 When VDD returns, pwr_en must stay low. nv_restore rises at least 50 ns
 before pwr_en. When pwr_en rises, the header ramps VDDA from 5% to 95% of
@@ -116,7 +120,10 @@ store of 16 words                      about 721  clk periods at 1 GHz
                                        ns
 nv_restore before pwr_en               >= 50 ns
 nv_restore after pwr_en                1.2 us
-VDD up before pwr_en                   >= 100 ns  with pwr_en low
+VDD fall, 100% to 0                    <= 50 ns   as run in cycle_checker
+VDD rise, 0 to 100%                    <= 200 ns  as run in restore_cell
+VDD up before pwr_en                   150 ns to  with pwr_en low, as run in
+                                       10 us      restore_cell, restore_hold
 =====================================  =========  ===========================
 
 4. Store and restore sequencer
@@ -370,9 +377,13 @@ matches its schematic in LVS (CI run, signoff/tile.toml).
 8. Limitations
 ==============
 
-The open items are listed in signoff/pending, each with its reason and
-best figure. They are:
+The macro's limitations are listed below. All but the first are open
+items of signoff/pending, where each stands with its reason and best figure.
 
+- the restore holds only for the VDD fall, rise and wait of section 3.3,
+  because at 125 C slower ramps move the stored LRS devices towards HRS
+  and lose the bits that hold '1', and a longer wait with pwr_en low
+  erases the stored copy;
 - the stored HRS misses 90 kOhm at four corners (section 5.2);
 - the model predicts a restore yield at degraded HRS well below what the
   40-seed row shows (section 6.2);

@@ -174,8 +174,9 @@ of each.
 ==============================
 
 A third round read the landed netlists, benches, notes and pending list of
-the first circuit and found eight faults (D1 to D8). The table below gives
-each with its fix and the test or run that covers it.
+the first circuit and found eight faults (D1 to D8); D9 came later from
+power cycles at ff_hot. The table below gives each with its fix and the
+test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -273,6 +274,12 @@ each with its fix and the test or run that covers it.
        copy: the '1' node droops 5 mV at ss_cold under the dip; sa_offset
        sigma 7.45 to 9.94 mV over 40 seeds at the five corners (session
        run, notes 1.40), and the planted input-pair fault 20.6 mV at typ.
+   * - D9
+     - high
+     - A power cycle at ff_hot with 2 ms VDD ramps loses 128 bits, and
+       10 ms with pwr_en low erases the stored copy.
+     - VDD ramps and wait bounded (datasheet, section 3.3).
+     - As run in cycle_checker, restore_cell, restore_hold.
 
 5. Rules measured by the kit's deck
 ===================================

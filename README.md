@@ -43,7 +43,7 @@ Rnv8T Nonvolatile SRAM" (Asian Test Symposium 2013), sections II.B and IV.
 | bl_driver | cells/bl_driver.spice | precharge, SET and RESET levels, RESTORE tie to VSS |
 | write_driver | cells/write_driver.spice | pulls bl or blb low while wen |
 | sense_amp | cells/sense_amp.spice | latch-type sense amplifier with output latch |
-| header | cells/header.spice | PMOS header; VDDA follows an rppd and MIM reference ramp through an amplifier on the switch's gate; VDDA held at VSS while off |
+| header | cells/header.spice | PMOS header; VDDA follows an rppd and MIM reference ramp through an amplifier on the switch's gate; VDDA pulled to VSS while off with VDD up |
 | control | cells/control.spice | self-timed read and write, replica delay for sae, mode gating |
 | nvsram | cells/nvsram.spice | the top, generated |
 | rnvm | devices/rnvm.va, devices/rnvm.spice | memristor bench model, compiled by OpenVAF |
