@@ -14,7 +14,7 @@ xcore pwr_en vdda vdd vss ref fb fb header_core
 
 .subckt header_core pwr_en vdda vdd vss ref sense fb
 
-* enable inverter
+* enable inverter, small: it drives only the reference's two switch gates
 xinv_p pwr_b pwr_en vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 xinv_n pwr_b pwr_en vss vss sg13_lv_nmos w=0.5u l=0.13u
 
@@ -25,6 +25,7 @@ xinv_n pwr_b pwr_en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xsw vdda gate vdd vdd sg13_lv_pmos w=800u l=0.13u ng=160
 
 * gate at VDD while pwr_en is low and VDD is above the PMOS threshold
+* 2 um: the gate reaches 90% of VDD 9.2 ns after pwr_en falls (header bench, typ)
 xoff gate pwr_en vdd vdd sg13_lv_pmos w=2.0u l=0.13u
 
 * Miller capacitor (0.6 pF), dominant pole of the loop
@@ -34,12 +35,14 @@ xmiller gate vdda cap_cmim w=20e-6 l=20e-6
 * The gate drives it, not pwr_b, so that VDDA stays held while the gate falls
 * to the switch's threshold after pwr_en rises and cannot follow the Miller
 * capacitor below VSS. It discharges VDDA when pwr_en falls.
+* 2 um: VDDA under 5% of VDD 7.6 ns after pwr_en falls (header bench, typ)
 xhold vdda gate vss vss sg13_lv_nmos w=2.0u l=0.13u
 
 * ----------------------------------------------------------------------------
 * reference ramp
 * ----------------------------------------------------------------------------
 * 3/8 of VDD behind 15/8 of a unit (84 kOhm): tau = 0.64 us with 4.1 pF
+* 2 um switch: on-resistance small against the reference divider's 84 kOhm
 xref_en ref_top pwr_b vdd vdd sg13_lv_pmos w=2.0u l=0.13u
 xref_a1 ref_top ref_1 vss rppd w=0.5e-6 l=161e-6
 xref_a2 ref_1   ref_2 vss rppd w=0.5e-6 l=161e-6
@@ -50,6 +53,7 @@ xref_b1 ref     ref_5 vss rppd w=0.5e-6 l=161e-6
 xref_b2 ref_5   ref_6 vss rppd w=0.5e-6 l=161e-6
 xref_b3 ref_6   vss   vss rppd w=0.5e-6 l=161e-6
 xref_c  ref vss cap_cmim w=52e-6 l=52e-6
+* 1 um: empties the reference below 20 mV 11.2 ns after pwr_en falls (header bench, typ)
 xref_rst ref pwr_b vss vss sg13_lv_nmos w=1.0u l=0.13u
 
 * ----------------------------------------------------------------------------

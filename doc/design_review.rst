@@ -175,8 +175,9 @@ of each.
 
 A third round read the landed netlists, benches, notes and pending list of
 the first circuit and found eight faults (D1 to D8); D9 came later from
-power cycles at ff_hot. The table below gives each with its fix and the
-test or run that covers it.
+power cycles of the macro at ff_hot with slow VDD ramps (extracted tile,
+design failure notes, 1.55). The table below gives each with its fix and
+the test or run that covers it.
 
 .. list-table::
    :header-rows: 1

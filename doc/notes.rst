@@ -912,6 +912,21 @@ lrs_max_kohm 10.500 against 10.531, lrs_after_kohm 22.92 against 23.02,
 and the pulse widths moved by at most 0.02 ns. store_pj moved the most,
 55.73 against 58.04 pJ (4%); it is judged at typ against 180 pJ.
 
+1.55 The off header lets slow VDD ramps move the stored LRS
+-----------------------------------------------------------
+Power cycles of the whole macro at ff_hot (extracted tile) with VDD
+ramped from a stiff source over 200 us to 2 ms, or held up 10 ms with
+pwr_en low, lost the cells that hold '1' (128 of 256 bits with 2 ms
+ramps) or left both devices near Roff. The cause is the header below the PMOS threshold: xoff cannot
+hold the switch's gate at VDD there, xhold takes its gate from that node,
+and VDDA rises to 130 to 146 mV while VDD passes 0.1 to 0.4 V. The cells
+then drive a small current through their off switches into the
+memristors. No bench saw it, since every bench ramps VDD in 50 to 200 ns
+and waits at most 10 us. The fix is in the datasheet (section 3.3): the
+VDD fall, rise and wait are bounded by what the restore runs show. The
+circuit is unchanged, so a slow-ramp restore row at ff_hot and a header
+that holds its gate at low VDD remain for later work.
+
 2. Run times
 ============
 

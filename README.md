@@ -94,13 +94,13 @@ The project's own rows:
 |---|---|---|---|---|---|---|---|
 | supply_ramp_total | cycle_checker.ramp_total_us | at most 1.2 us | 0.714 | 0.860 (ss_cold) | CI run | extracted tile | met |
 | store_hrs | cycle_checker.hrs_min_kohm | at least 90 kOhm | 84.2 | 76.0 (ss_cold) | CI run | extracted tile | pending, out of reach |
-| store_lrs | cycle_inverse.lrs_max_kohm | at most 11 kOhm | 10.52 | 10.52 (typ) |
+| store_lrs | cycle_inverse.lrs_max_kohm | at most 11 kOhm | 10.52 | 10.52 (typ) | CI run | extracted tile | met |
 | store_reset_width | cycle_checker.reset_ns, at the pin | 11.5 to 12.5 ns | 11.98 | 11.98 (typ), 12.00 (fs_hot) | CI run | extracted tile, RTL | met |
 | store_set_width | cycle_checker.set_ns, at the pin | 24.5 to 25.5 ns | 25.00 | 24.99 (sf_hot) | CI run | extracted tile, RTL | met |
 | restore_lead | cycle_checker.restore_lead_ns, at the pins | at least 50 ns | 50.94 | 50.93 (ss_cold) | CI run | extracted tile, RTL | met |
 | restore_hold | cycle_checker.restore_ns, at the pins | 1199.5 to 1200.5 ns | 1200.06 | 1200.07 (ss_cold) | CI run | extracted tile, RTL | met |
 | restore_leftover | cycle_checker.leftover_mv, latch split at pwr_en | at most 5 mV | 0.0021 | 0.039 (ff_hot) | CI run | extracted tile | met |
-| restore_leftover_inverse | cycle_inverse.leftover_mv | at most 5 mV | 0.0024 | 0.042 (ff_hot) | CI run | extracted tile | met | CI run | extracted tile | met |
+| restore_leftover_inverse | cycle_inverse.leftover_mv | at most 5 mV | 0.0024 | 0.042 (ff_hot) | CI run | extracted tile | met |
 | restore_after_store | restore_cell.fails_after_store | 0 | 0 | 0 | CI run | schematic | met |
 | restore_ramp | restore_cell.ramp_us | 0.5 to 1.0 us | 0.661 | 0.588 (ff_hot), 0.785 (ss_cold) | CI run | schematic | met |
 | restore_ramp_total | restore_cell.ramp_total_us | at most 1.2 us | 0.782 | 0.965 (ss_cold) | CI run | schematic | met |
