@@ -55,7 +55,9 @@ netlists:
 # restores a '1' and bit 0 a '0'; nv_restore rises at 1564.6 ns and pwr_en at
 # 1615.6 ns, and the restore ends at 2815.6 ns
 cycle: all
-	$(SIGNOFF) sim signoff/nvsram.toml cycle_checker --corner typ --samples 0 \
+	rm -rf $(CYCLE_RUN)
+	$(PYTHON) -m nvsram.progress --log $(CYCLE_RUN)/run.log --deck benches/cycle_checker.sp -- \
+		$(SIGNOFF) sim signoff/nvsram.toml cycle_checker --corner typ --samples 0 \
 		--out $(CYCLE_OUT)
 	$(PYTHON) -m nvsram.plot_restore $(CYCLE_RUN)/restore.txt doc/restore_typ.png \
 		--run "cycle_checker, typ, schematic cells, extracted tile" --from-ns 1555 --to-ns 2826 \

@@ -58,6 +58,14 @@ module sequencer_cosim (
     release sequencer.pwr_en;
   end
 
+  // --------------------------------------------------------------------------
+  // progress
+  // --------------------------------------------------------------------------
+  // A line in the ngspice log every 100 ns of the run, which make cycle shows
+  // while the run goes on. Like the clock it moves no output, so it adds no
+  // analog time point.
+  always #100000 $display("progress: %0d ns", $time / 1000);
+
   // pwr_en leaves inverted: d_cosim starts every output at 0
   assign macro = {off_ready, busy, ~pwr_en, nv_restore, nv_reset, nv_set, nv_store, addr};
 

@@ -144,7 +144,8 @@ The main job, the whole power cycle at typical with the sequencer's RTL in the l
 through d_cosim (write and read all 16 words; the sequencer stores all 16 words and drops
 pwr_en; VDD cut and held off 200 ns and brought back with the sequencer in reset; the
 sequencer restores by the header ramp and stores every word again; every word read), about
-25 minutes of one thread, with the restore plot doc/restore_typ.png drawn from that run:
+25 minutes of one thread, with a progress line every 100 ns of the 3710 ns run and the
+restore plot doc/restore_typ.png drawn from that run:
 
     make cycle
 
@@ -176,7 +177,7 @@ signoff/pending, with its reason and best figure.
 cells/ (one block a file), devices/ (memristor model), layout/ (tile script), benches/
 (ngspice decks, and the sequencer's d_cosim wrapper), rtl/ (the store and restore
 sequencer), tb/ (its testbench and reset test), flow/ (its OpenROAD flow script), nvsram/
-(Python: measurements, the error model and its bench, records, plots), signoff/
+(Python: measurements, the error model and its bench, records, plots, run progress), signoff/
 (configurations, locked limits, pending list), crossings/ (the block benches at the corner
 crossings, `make crossings`, a configuration outside CI), tests/ (pytest, cases and planted
 faults), doc/ (datasheet, design review, design failure notes, plots).
