@@ -53,12 +53,16 @@ netlists:
 # whole power cycle at typical, with the sequencer's RTL in the loop through
 # d_cosim, and the restore plot from that run: word 0 holds 0xAAAA, so bit 1
 # restores a '1' and bit 0 a '0'; nv_restore rises at 1564.6 ns and pwr_en at
-# 1615.6 ns, and the restore ends at 2815.6 ns
+# 1615.6 ns, and the restore ends at 2815.6 ns. signoff sim ends with status
+# 1 when a row is missed (store_hrs at typ, on signoff/pending), so its
+# status is printed and the plot is drawn all the same; the plot fails unless
+# the run reached the end of the restore
 cycle: all
 	rm -rf $(CYCLE_RUN)
 	$(PYTHON) -m nvsram.progress --log $(CYCLE_RUN)/run.log --deck benches/cycle_checker.sp -- \
 		$(SIGNOFF) sim signoff/nvsram.toml cycle_checker --corner typ --samples 0 \
-		--out $(CYCLE_OUT)
+		--out $(CYCLE_OUT) \
+		|| echo "signoff sim ended with status $$?: a row above is missed or the run failed"
 	$(PYTHON) -m nvsram.plot_restore $(CYCLE_RUN)/restore.txt doc/restore_typ.png \
 		--run "cycle_checker, typ, schematic cells, extracted tile" --from-ns 1555 --to-ns 2826 \
 		--vdda "v(xdut.vdda)" \

@@ -41,6 +41,11 @@ def plot(options):
     if stop <= start or window.sum() < 2:
         raise MeasureError(f"the window {start:g} to {stop:g} ns holds fewer "
                            f"than two points of {options.data}")
+    # a run cut short still leaves a table, only a shorter one
+    if start < time_ns[0] or stop > time_ns[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} ns reaches past "
+                           f"the run in {options.data} ({time_ns[0]:g} to "
+                           f"{time_ns[-1]:g} ns)")
     traces = [
         (options.vdda,    "VDDA",      "black",    "-",  1.0),
         (options.q1,      "Q, '1'",    "tab:blue", "-",  1.6),

@@ -48,6 +48,7 @@ def test_missing_data_fails(tmp_path, capsys):
 @pytest.mark.parametrize("window, message", [
     (("1500", "2000"), "window"),
     (("900", "100"), "window"),
+    (("100", "1500"), "reaches past"),
 ])
 def test_bad_window_fails(tmp_path, capsys, window, message):
     data = tmp_path / "restore.txt"

@@ -149,6 +149,10 @@ restore plot doc/restore_typ.png drawn from that run:
 
     make cycle
 
+signoff sim prints each row of the run and ends with status 1 where one is missed, as
+store_hrs is at typ (pending); make cycle then prints that status, draws the plot all the
+same and ends with status 0. Only `make test` signs off.
+
 The tests: pytest, then `signoff run` on each configuration in signoff/, then the list of
 open items signoff/pending:
 
