@@ -927,6 +927,20 @@ VDD fall, rise and wait are bounded by what the restore runs show. The
 circuit is unchanged, so a slow-ramp restore row at ff_hot and a header
 that holds its gate at low VDD remain for later work.
 
+1.56 make cycle showed nothing for 25 minutes, then failed
+-----------------------------------------------------------
+signoff sim prints a bench's output only when the run ends, and ngspice
+in batch mode writes nothing to its log during a transient, so the main
+command sat silent after its build. It then ended with status 2 and drew
+no plot, because signoff sim ends with status 1 when a row is missed, and
+store_hrs (pending) is missed at typ. The co-simulated sequencer now
+writes 'progress: N ns' into the log every 100 ns of the run, and
+nvsram.progress runs signoff sim and shows each such line with the
+fraction of the deck's 3710 ns and the minutes taken. make cycle prints
+signoff sim's status and draws the plot all the same; the plot fails when
+restore.txt is missing or ends before the restore window does. The lines
+move no output of the sequencer, so they add no time point (section 2.7).
+
 2. Run times
 ============
 
@@ -1218,6 +1232,27 @@ about 3,600 of the kit's PSP103 MOSFETs (3,603 counted in the netlist of
 the CI run of 582c749), some 5 us each an evaluation, with 512 memristors
 and 13 of the kit's resistors; a cheaper matrix solver cannot help, and
 only fewer iterations can.
+
+2.7 CI runs of the VDD-ramp documents and the progress lines
+------------------------------------------------------------
+``.ci/run`` on a fresh clone with an empty HOME, under ``/usr/bin/time``,
+on 8 cores, ran twice on 2026-12-26:
+
+==========  ==========  ================  ==================================
+commit      wall (min)  core-minutes      shared the machine with
+==========  ==========  ================  ==================================
+ce84fe0     66.5        471               nothing
+9e477fa     65.2        439               make cycle, its first 28 minutes
+==========  ==========  ================  ==================================
+
+Both ended SIGNOFF OPEN for nvsram (store_hrs alone missed, pending;
+faults 4 of 4) and SIGNOFF PASS for the tile, and every row's value in
+both equals that of the CI run of 582c749. 9e477fa holds the progress
+lines of 1.56. Its ten cycle runs took the same number of time points
+(12,684 to 13,426 lines of restore.txt) and printed the same figures as
+those of ce84fe0, and make cycle on a fresh clone of 9e477fa wrote a
+restore.txt identical byte for byte to that of the CI run of ce84fe0, in
+28.2 minutes with 37 progress lines and status 0.
 
 3. Crossings
 ============

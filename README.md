@@ -61,6 +61,8 @@ schematic. The runs named in the table are these, of 2026-12-25 and 26, at the f
 - "CI run": `.ci/run` on a fresh clone of commit 582c749 with an empty HOME (63.9
   minutes and 452 core-minutes on 8 cores), where the power cycle takes its store,
   power-off and restore from the sequencer's RTL through d_cosim at every corner;
+- the CI runs of ce84fe0 and 9e477fa (2026-12-26) gave the same value in every row
+  (design failure notes, 2.7);
 - "records run": `make records`, the error model with its parameters from model-bench and
   sa_offset runs at the five corners.
 
